@@ -1,0 +1,109 @@
+"""Shared pieces of the whole-macro command benches (pulse, modes): deck assembly and ngspice runs.
+
+A command bench runs in the project's root with the sign-off tool's environment: SIGNOFF_HEADER
+(models, corner, .temp and .param vdd), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (this
+run's folder). Every deck written here is that header, those cells, the hand-written top level
+spice/uwb_tx.spice, the package of benches/package.spice and a stimulus. A run that fails in any
+way raises BenchError; the bench then exits non-zero and prints no figure.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def read(path):
+    p = Path(path)
+    if not p.is_file() or p.stat().st_size == 0:
+        raise BenchError(f"missing or empty file: {p}")
+    return p.read_text()
+
+
+def macro_text():
+    """The top level and the package, as text for a deck."""
+    return read(ROOT / "spice" / "uwb_tx.spice") + "\n" + read(ROOT / "benches" / "package.spice") + "\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}n {v}" for t, v in points) + ")"
+
+
+def trig_pwl(falls_ns, low_ns=20.0, edge_ns=0.5):
+    """TRIG idles high and falls at each time given (ns), staying low low_ns; real edges."""
+    pts = [(0.0, "{vdd}")]
+    for f in falls_ns:
+        pts += [(f, "{vdd}"), (f + edge_ns, "0"), (f + low_ns, "0"), (f + low_ns + edge_ns, "{vdd}")]
+    return pwl(pts)
+
+
+def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves):
+    """Bench body: supply through the package, TRIG and EN through 50 ohm, TRIM through 1 kohm."""
+    bits = [(code >> 2) & 1, (code >> 1) & 1, code & 1]
+    lines = [
+        "vsup vsup 0 {vdd}",
+        "xpk outp outn vddm vssm vsup antp antn package",
+        "xdut trig en trim2 trim1 trim0 outp outn vddm vssm uwb_tx",
+        f"vtrig tsrc 0 {trig}",
+        "rtrig tsrc trig 50",
+        f"ven esrc 0 {en}",
+        "ren esrc en 50",
+    ]
+    for name, b in zip(("trim2", "trim1", "trim0"), bits):
+        lines += [f"v{name} {name}_s 0 {'{vdd}' if b else '0'}", f"r{name} {name}_s {name} 1k"]
+    lines += [
+        ".save " + " ".join(saves),
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {tstop_ns}n 0 {tmax_ps}p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {wave} " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(text, name, folder=None):
+    """Write the deck, run ngspice in batch, and raise on any sign of failure."""
+    folder = Path(folder or env("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    with open(log, "w") as f:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
+    out = log.read_text(errors="replace")
+    bad = [l for l in out.splitlines()
+           if re.search(r"\berror\b|timestep too small|singular matrix|simulation interrupted|"
+                        r"no such vector|aborted", l, re.I)]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): " + "; ".join(bad[:3]))
+    return folder
+
+
+def header_and_cells():
+    return read(env("SIGNOFF_HEADER")), read(env("SIGNOFF_NETLIST"))
+
+
+def say(name, value):
+    """Print one figure the way the sign-off tool reads it."""
+    if isinstance(value, int):
+        print(f"{name} = {value}")
+    else:
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,8 @@
+"""Make the repository root importable, so that `pytest` finds the measure package from anywhere."""
+
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))

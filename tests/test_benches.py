@@ -1,0 +1,48 @@
+"""Tests of the bench scripts' own logic: the trim bisection and the stimulus (no simulation)."""
+import pytest
+
+from benches import macro_run as mr
+from benches.pulse import bisect_code
+
+# peak frequency (GHz) by code, rising with the code, 6.5 % steps around 4 GHz at code 4
+LAW = [4.0 * 1.065 ** (c - 4) for c in range(8)]
+
+
+@pytest.mark.parametrize("shift", [0.80, 0.9, 0.97, 1.0, 1.03, 1.1, 1.25])
+def test_bisection_finds_the_nearest_code(shift):
+    law = [f * shift for f in LAW]
+    code, seen = bisect_code(lambda c: law[c])
+    best = min(range(8), key=lambda c: abs(law[c] - 4.0))
+    assert code == best
+    assert len(seen) <= 4
+
+
+def test_bisection_ends_at_the_rails():
+    assert bisect_code(lambda c: 2.0 + 0.1 * c)[0] == 7
+    assert bisect_code(lambda c: 6.0 + 0.1 * c)[0] == 0
+
+
+def test_bisection_prefers_the_nearer_of_two_neighbours_in_both_orders():
+    # 3.95 vs 4.10: the lower code is nearer; 3.85 vs 4.02: the upper one is
+    assert bisect_code(lambda c: [3.0, 3.2, 3.4, 3.95, 4.10, 4.3, 4.5, 4.7][c])[0] == 3
+    assert bisect_code(lambda c: [3.0, 3.2, 3.4, 3.85, 4.02, 4.3, 4.5, 4.7][c])[0] == 4
+
+
+@pytest.mark.parametrize("code", range(8))
+def test_stimulus_sets_the_trim_bits(code):
+    text = mr.stimulus(code, trig="{vdd}", en="{vdd}", tstop_ns=4, tmax_ps=2, wave="w.txt", saves=["v(antp)"])
+    lines = {l.split()[0]: l.split()[3] for l in text.splitlines() if l.startswith("vtrim")}
+    bits = [(code >> 2) & 1, (code >> 1) & 1, code & 1]
+    for name, b in zip(("vtrim2", "vtrim1", "vtrim0"), bits):
+        assert lines[name] == ("{vdd}" if b else "0")
+
+
+def test_trigger_falls_where_asked():
+    text = mr.trig_pwl([310.0], low_ns=20.0, edge_ns=0.5)
+    assert "310n {vdd}" in text and "310.5n 0" in text and "330n 0" in text and "330.5n {vdd}" in text
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(mr.BenchError):
+        mr.header_and_cells()
