@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 390 0 0 {name=l17 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} -20 360 0 1 {name=l18 sig_type=std_logic lab=sxb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 360 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {Schmitt feedback (lowers the falling threshold): L=0.6 weakens it to about 400 mV hysteresis at tt, 340 to 550 mV over corners} 120 350 0 0 0.18 0.18 {}
+T {Schmitt feedback (lowers the falling threshold): L=0.6 weakens it; about 400 mV hysteresis at tt and 340 to 550 mV over the five corners, schematic, from a trig_det block bench outside the project, not kept and not rerun since} 120 350 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M6 L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l21 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} -20 500 0 1 {name=l22 sig_type=std_logic lab=sxb}
