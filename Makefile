@@ -1,5 +1,8 @@
 # enamel-burst: build, simulate and sign off the UWB transmitter macro.
 #   make netlist     leaf-cell netlists from the xschem schematics (build/netlist/)
+#   make schematics  regenerate the generated schematics (delay_line, gm_bias, impulse_former, driver)
+#                    from tools/cells/*.py through tools/spice2sch.py
+#   make check-schematics  each generated schematic's netlist equals its generator's, device by device
 #   make sim         the whole transmitter at typical: signoff sim ... pulse --corner tt
 #   make test        pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make trim-sweep  the delay bench over the 8 trim codes at three corners (docs/trim_sweep.md)
@@ -7,11 +10,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := trig_det delay_line gm_bias impulse_former driver
+GENERATED := delay_line gm_bias impulse_former driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim test pytest signoff trim-sweep break-measure clean
+.PHONY: all netlist schematics check-schematics sim test pytest signoff trim-sweep break-measure clean
 
 all: netlist
 
@@ -26,6 +30,16 @@ build/netlist/%.spice: xschem/%.sch
 	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
+build/cells/%.spice: tools/cells/%.py
+	@mkdir -p build/cells
+	$(PYTHON) $< > $@
+
+schematics: $(GENERATED:%=build/cells/%.spice)
+	@for c in $(GENERATED); do $(PYTHON) tools/spice2sch.py build/cells/$$c.spice xschem/$$c.sch || exit 1; done
+
+check-schematics: $(GENERATED:%=build/cells/%.spice) netlist
+	@for c in $(GENERATED); do $(PYTHON) tools/spice2sch.py --check build/cells/$$c.spice build/netlist/$$c.spice || exit 1; done
+
 sim: netlist
 	signoff sim signoff/uwb_tx.toml pulse --corner tt
 
@@ -36,7 +50,7 @@ signoff: netlist
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: pytest signoff
+test: pytest check-schematics signoff
 	@echo "== signoff/pending: every open item, with its reason"
 	@cat signoff/pending
 

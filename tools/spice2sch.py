@@ -213,8 +213,13 @@ def canon(path):
             out[d["name"].upper()] = ("wire", tuple(d["nodes"]), d["value"].lower())
         else:
             p = {k: v for k, v in d["params"].items() if k in ("l", "w", "nf", "ad", "as", "pd", "ps", "mf")}
+            if d["kind"] == "cap2":
+                p.setdefault("mf", "1")  # xschem writes the capacitor's default MF=1
             m = d["params"].get("mult", d["params"].get("m", "1"))
-            out[d["name"].upper()] = (d["model"], tuple(d["nodes"]),
+            nodes = list(d["nodes"])
+            if d["kind"] in ("res2", "res3"):
+                nodes[:2] = sorted(nodes[:2])  # a resistor's two ends are interchangeable
+            out[d["name"].upper()] = (d["model"], tuple(nodes),
                                       tuple(sorted((k, float(v)) for k, v in p.items())), float(m))
     return name, ports, out
 

@@ -1,0 +1,43 @@
+* startup: the bias reference gm_bias loaded by the delay line, as in the macro (design review R6).
+* Two copies of the pair in one deck, each on its own supply:
+*   a: supply at {vdd} from the start, EN steps up at 10 ns (0.5 ns edge);
+*   b: supply ramps from 0 to {vdd} in 100 us with EN tied to that supply.
+* The starve current is read on a replica of a starve unit: an nfet W=1 L=0.5 on VBN, the
+* reference unit of the delay line's starve devices, its drain held at vdd/2.
+* Prints settle_ns: from EN rising, the time after which the replica current of copy a stays
+* within 2 % of its value at 1.2 us; ramp_ratio: the replica current of copy b 5 us after its
+* ramp ends (105 us) over that of copy a at the same time.
+.include spice/uwb_tx.spice
+* copy a: EN step
+vsa vdda 0 {vdd}
+vena ena 0 pwl(0 0 10n 0 10.5n {vdd})
+xgba ena vbna vbpa rdya vdda 0 gm_bias
+xdla vdda vbna vbpa ena vdda 0 0 t1a t2a t3a t4a t5a vdda 0 delay_line
+xrepa ira vbna 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vira hva ira 0
+vhva hva 0 {vdd/2}
+* copy b: supply ramp with EN high
+vsb vddb 0 pwl(0 0 100u {vdd})
+xgbb vddb vbnb vbpb rdyb vddb 0 gm_bias
+xdlb vddb vbnb vbpb vddb vddb 0 0 t1b t2b t3b t4b t5b vddb 0 delay_line
+xrepb irb vbnb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+virb hvb irb 0
+vhvb hvb 0 {vdd/2}
+.save i(vira) i(virb) v(rdya)
+.control
+set num_threads=1
+tran 0.1n 1.2u 0 0.5n
+let ia = i(vira)
+meas tran ifinal find i(vira) at=1.2u
+let band = abs(ia - ifinal) gt 0.02 * abs(ifinal)
+let tout = vecmax(time * band)
+let settle_ns = (tout - 10n) * 1e9
+let final_ua = ifinal * 1e6
+print settle_ns final_ua
+tran 20n 105u 0 20n
+meas tran ib105 find i(virb) at=105u
+meas tran ia105 find i(vira) at=105u
+let ramp_ratio = ib105 / ia105
+print ramp_ratio
+.endc
+.end
