@@ -6,6 +6,7 @@
 #   make sim         the whole transmitter at typical: signoff sim ... pulse --corner tt
 #   make test        pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make trim-sweep  the delay bench over the 8 trim codes at three corners (docs/trim_sweep.md)
+#   make plots       docs/img/pulse_tt.png from a fresh pulse run at tt (needs matplotlib)
 #   make break-measure  break each measurement on a copy; the tests must fail (docs/measurements.md)
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -15,7 +16,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics check-schematics sim test pytest signoff trim-sweep break-measure clean
+.PHONY: all netlist schematics check-schematics plots sim test pytest signoff trim-sweep break-measure clean
 
 all: netlist
 
@@ -53,6 +54,10 @@ signoff: netlist
 test: pytest check-schematics signoff
 	@echo "== signoff/pending: every open item, with its reason"
 	@cat signoff/pending
+
+plots: sim
+	@mkdir -p docs/img
+	$(PYTHON) tools/plot_pulse.py build/signoff/uwb_tx.sim.pulse/spec/pulse/tt docs/img/pulse_tt.png
 
 trim-sweep: netlist
 	$(PYTHON) tools/trim_sweep.py > docs/trim_sweep.md

@@ -18,10 +18,12 @@ vtrim1 t1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
 rtrim1 t1s trim1 1k
 vtrim0 t0s 0 {vdd*(code-2*floor(code/2))}
 rtrim0 t0s trim0 1k
-.save v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.pu1) v(xdut.pu2) v(xdut.pu3) v(xdut.pu4) v(xdut.pu5)
+.save v(vsup) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.pu1) v(xdut.pu2) v(xdut.pu3) v(xdut.pu4) v(xdut.pu5)
 .control
 set num_threads=1
 tran 1p 4n 0 2p
+* the supply's value as a vector, for the half-supply thresholds below
+let vdd = mean(v(vsup))
 meas tran tf0 when v(xdut.t0)={vdd/2} fall=1
 meas tran tf1 when v(xdut.t1)={vdd/2} fall=1
 meas tran tf2 when v(xdut.t2)={vdd/2} fall=1

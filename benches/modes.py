@@ -39,7 +39,7 @@ def pwl_ns(points):
 
 
 def run(name, trig, en, tstop, header, cells):
-    body = mr.stimulus(4, trig=trig, en=en, tstop_ns=tstop, tmax_ps=50, wave=f"{name}.txt", saves=SAVES)
+    body = mr.stimulus(4, trig=trig, en=en, tstop_ns=tstop, tmax_ps=10, wave=f"{name}.txt", saves=SAVES)
     mr.run_deck(header + cells + mr.macro_text() + body, name)
     tab = wave.read_table(Path(mr.env("SIGNOFF_DIR")) / f"{name}.txt", SAVES)
     return tab["time"], tab["v(antp)"] - tab["v(antn)"], -tab["i(vsup)"]

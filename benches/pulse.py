@@ -86,7 +86,7 @@ def main():
     vdd = float(mr.env("SIGNOFF_VDD"))
     en = mr.pwl([(0.0, 0), (T_EN, 0), (T_EN + 0.5, "{vdd}")])
     tstop = FALLS[-1] + PERIOD
-    body = mr.stimulus(code, trig=mr.trig_pwl(FALLS), en=en, tstop_ns=tstop, tmax_ps=50,
+    body = mr.stimulus(code, trig=mr.trig_pwl(FALLS), en=en, tstop_ns=tstop, tmax_ps=10,
                        wave="pulse.txt", saves=SAVES)
     mr.run_deck(header + cells + mr.macro_text() + body, "pulse", folder)
     tab = wave.read_table(folder / "pulse.txt", SAVES)

@@ -351,12 +351,12 @@ C {lab_pin.sym} 3580 640 0 1 {name=l218 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 3620 610 0 0 {name=l219 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 640 0 0 {name=l220 sig_type=std_logic lab=VDD}
 T {output stage, sized like a delay-line stage output} 3720 630 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=M56 L=0.15 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=M56 L=0.15 W=0.85 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 750 0 0 {name=l221 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 3580 780 0 1 {name=l222 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 3620 810 0 0 {name=l223 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 780 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {output pull-down W=0.7: slowed so T0 falls at a tap's edge rate (first tap delay within 3 % of the others in a chain run at tt)} 3720 770 0 0 0.18 0.18 {}
+T {output pull-down W=0.85: slowed so T0 falls at a tap's edge rate (first tap delay within 1 % of the mean, delay bench at tt)} 3720 770 0 0 0.18 0.18 {}
 C {capa.sym} 3600 920 0 0 {name=C1_wire m=1 value=3f}
 C {lab_pin.sym} 3600 890 0 0 {name=l225 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 3600 950 0 0 {name=l226 sig_type=std_logic lab=VSS}

@@ -5,7 +5,7 @@ netlist as the schematic, with each reason below beside its device. Sizes are se
 the unit counts); a value on the command line (name=value) overrides one for a trial run.
 """
 import sys
-P = dict(wps=140.0, wns=70.0, wp=3.5, wn=1.75, ls=0.5, wc=0.42, lc=0.6)
+P = dict(wps=168.0, wns=84.0, wp=4.2, wn=2.1, ls=0.5, wc=0.42, lc=0.6)
 for a in sys.argv[1:]:
     k, v = a.split("="); P[k] = float(v)
 

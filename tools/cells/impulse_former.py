@@ -5,7 +5,7 @@ netlist as the schematic, with each reason below beside its device. Sizes are se
 the unit counts); a value on the command line (name=value) overrides one for a trial run.
 """
 import sys
-P = dict(wnp=3.0, wnn=1.2, wb1p=2.4, wb1n=1.2, wb2p=3.0, wb2n=1.5, wip=2.0, win=1.0, wdp=5.0, wdn=3.0, wdn2=2.0, wop=6.0, won=3.0)
+P = dict(wnp=3.3, wnn=1.2, wb1p=2.4, wb1n=1.2, wb2p=3.0, wb2n=1.5, wip=2.0, win=1.0, wdp=5.0, wdn=3.0, wdn2=2.0, wop=6.0, won=3.0)
 for a in sys.argv[1:]:
     k, v = a.split("="); P[k] = float(v)
 def mos(name, kind, d, g, s, b, w, l, why):
@@ -28,7 +28,7 @@ for k in range(1, 6):
 for k in range(1, 6):
     a, b = f"T{k-1}", f"t{k}b"
     L.append(mos(f"MX{k}P1", "pfet", f"x{k}a", "okb", "VDD", "VDD", P['wnp'], 0.15, "NOR3 series pull-up, not ok at the rail end (static input)"))
-    L.append(mos(f"MX{k}P2", "pfet", f"x{k}b", b, f"x{k}a", "VDD", P['wnp'], 0.15, "NOR3 series pull-up: three in series at 2.5 times the pull-down width; with the tap inverter it sets the impulse width (wider here gives a wider impulse)"))
+    L.append(mos(f"MX{k}P2", "pfet", f"x{k}b", b, f"x{k}a", "VDD", P['wnp'], 0.15, "NOR3 series pull-up: three in series at 2.75 times the pull-down width; with the tap inverter it sets the impulse width near the tap delay (wider here gives a wider impulse)"))
     L.append(mos(f"MX{k}P3", "pfet", f"i{k}", a, f"x{k}b", "VDD", P['wnp'], 0.15, "NOR3 series pull-up next to the output: T(k-1) falling starts the impulse"))
     L.append(mos(f"MX{k}N1", "nfet", f"i{k}", a, "VSS", "VSS", P['wnn'], 0.15, "NOR3 pull-down on T(k-1)"))
     L.append(mos(f"MX{k}N2", "nfet", f"i{k}", b, "VSS", "VSS", P['wnn'], 0.15, "NOR3 pull-down on not T(k): ends the impulse"))
