@@ -5,7 +5,7 @@ netlist as the schematic, with each reason below beside its device. Sizes are se
 the unit counts); a value on the command line (name=value) overrides one for a trial run.
 """
 import sys
-P = dict(wps=168.0, wns=84.0, wp=4.2, wn=2.1, ls=0.5, wc=0.42, lc=0.6)
+P = dict(wps=168.0, wns=84.0, wp=4.2, wn=2.1, ls=0.5, wc=0.42, lc=0.6, d5p=2.1, d5n=1.05)
 for a in sys.argv[1:]:
     k, v = a.split("="); P[k] = float(v)
 
@@ -52,8 +52,8 @@ for k in range(1, 6):
     L += stage(f"{k}B", f"n{k}", f"T{k}", "high")
     prev = f"T{k}"
 # dummies: T5 has no next stage and no NOR3 input of a sixth impulse; T0 has no tap inverter
-L.append(mos("MD5P", "pfet", "VDD", "T5", "VDD", "VDD", P['wp'], 0.15, "dummy: the gate load of a next stage's PMOS on T5, so T5 sees a tap's load (T5 has no next stage)"))
-L.append(mos("MD5N", "nfet", "VSS", "T5", "VSS", "VSS", P['wn'], 0.15, "dummy: the gate load of a next stage's NMOS on T5"))
+L.append(mos("MD5P", "pfet", "VDD", "T5", "VDD", "VDD", P['d5p'], 0.15, "dummy, half a next stage's PMOS: with trig_det's lock-out gates on T5, T5 sees about a tap's load (T5 has no next stage; sized on the delay bench's tap skew)"))
+L.append(mos("MD5N", "nfet", "VSS", "T5", "VSS", "VSS", P['d5n'], 0.15, "dummy, half a next stage's NMOS, as above"))
 L.append(mos("MD0P", "pfet", "VDD", "T0", "VDD", "VDD", 2.0, 0.15, "dummy: the load of the impulse former's tap inverter PMOS (W=2), which T1..T5 carry and T0 does not"))
 L.append(mos("MD0N", "nfet", "VSS", "T0", "VSS", "VSS", 1.0, 0.15, "dummy: the load of the impulse former's tap inverter NMOS (W=1) on T0"))
 L.append(".ends delay_line")

@@ -39,29 +39,36 @@ the other leg's pull-downs hold it at VSS. At rest both legs of every cell sit a
 
 ## Results (schematic, typical corner)
 
-Every figure below is from the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), from the run
-named in its row, made on 2026-12-22. The limits are the specification's.
+Every figure below is from the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), from the
+whole `signoff run signoff/uwb_tx.toml` made on 2026-12-22 (its tt runs of each bench). The limits
+are the specification's; the project rows are the project's own.
 
-| figure | value | limit | run |
+| figure | value | limit | bench |
 |---|---|---|---|
-| swing, Vpp at the antenna | 1.76 V | >= 0.8 V (extracted) | `signoff sim signoff/uwb_tx.toml pulse --corner tt` |
-| spectral peak | 3.98 GHz at trim code 5 | 3.4 to 4.6 GHz | same run |
-| trim search | code 5, 3.96 GHz at 27 C and 1.8 V, 3 runs | at 27 C and 1.8 V | same run |
-| energy per pulse | 11.2 pJ | <= 20 pJ (stretch 12) | same run |
-| idle current, enabled | 25.7 uA | <= 50 uA | same run |
-| first pulse at EN + 300 ns over settled | 1.001 | >= 0.9 | same run |
-| ringing from 2 ns after the envelope peak | below 0.001 % | < 10 % | same run |
-| lobes | 5 | 5 | same run |
-| -10 dB band | 2.51 to 5.49 GHz | stretch: inside 3.1 to 10.6 GHz (missed, as the architecture predicts) | same run |
-| internal rail minimum in a burst | 1.758 V | (budget: dip <= 60 mV) | same run |
-| tap delay at code 4, tap skew | 128.8 ps, 3.4 % | project row <= 4 % | `signoff sim signoff/uwb_tx.toml delay --corner tt` |
-| starve current settled (2 %) after EN | 115 ns | <= 300 ns (budget 150) | `signoff sim signoff/uwb_tx.toml startup --corner tt` |
-| starve current after a 100 us supply ramp over after an EN step | 1.000 | 0.95 to 1.05 | same run |
-| enable edges and early triggers | every mode row met | project rows | `signoff sim signoff/uwb_tx.toml modes --corner tt` |
+| swing, Vpp at the antenna | 1.80 V | >= 0.8 V (extracted) | pulse |
+| spectral peak | 3.96 GHz at trim code 3 | 3.4 to 4.6 GHz | pulse |
+| trim search | code 3, 3.97 GHz at 27 C and 1.8 V, 3 runs | at 27 C and 1.8 V | pulse |
+| energy per pulse | 11.5 pJ | <= 20 pJ (stretch 12) | pulse |
+| idle current, enabled | 28.3 uA | <= 50 uA | pulse |
+| first pulse at EN + 300 ns over settled | 0.996 | >= 0.9 | pulse |
+| ringing from 2 ns after the envelope peak | below 0.0001 % | < 10 % | pulse |
+| lobes | 5 | 5 | pulse |
+| -10 dB band | 2.57 to 5.39 GHz | stretch: inside 3.1 to 10.6 GHz (missed, as the architecture predicts) | pulse |
+| internal rail minimum in a burst | 1.757 V | (budget: dip <= 60 mV) | pulse |
+| tap delay at code 4, tap skew | 112.9 ps, 1.5 % | project row <= 4 % | delay |
+| spectral peak spread before trim, 30 fixed seeds | sigma/mean 1.32 % | <= 1.667 % | spread |
+| starve current settled (2 %) after EN | 87 ns | <= 300 ns (budget 150) | startup |
+| starve current after a 100 us supply ramp over after an EN step | 1.000 | 0.95 to 1.05 | startup |
+| enable edges and early triggers | every mode row met | project rows | modes |
+
+At the other four corners the macro is not yet right: at ss (slow_cold, slow_hot) the bursts are
+about 0.08 Vpp, and at fast_hot the pulse bench stops on a malformed burst; `signoff/pending` gives
+every open row with its figures.
 
 ![third burst at tt and its spectrum](docs/img/pulse_tt.png)
 
-The plot is made by `make plots` (tools/plot_pulse.py) from the waveform of the pulse run above.
+The plot is made by `make plots` (tools/plot_pulse.py) from the waveform of a `signoff sim
+signoff/uwb_tx.toml pulse --corner tt` run of this design (2026-12-22).
 
 The whole `signoff run` (every corner, mismatch) and its open rows: `signoff/pending`, and
 docs/ci_time.md for the runs and seconds of each bench.

@@ -63,14 +63,27 @@ in the benches only); their figures are from those runs and were not run again s
   the chain bench gave 1.64 Vpp and five lobes.
 
 ## gm_bias: start-up too slow under the real delay line
-- Failed: the first cut of gm_bias settled within 2 % in 83 ns at tt with a light model of its load,
+- Failed: a first cut of gm_bias settled within 2 % in 83 ns at tt against a light model of its load,
   and in 274 ns with the delay line itself (startup bench at tt, 2026-12-22).
-- Cause: the delay line's starve gates are about 3 pF on VBN and 6 pF on VBP, several times the load
-  the boost had been sized for; with a larger boost (40 and 80 units) the charge released when the
-  boost ends kicked VBN up by 20 % and it recovered through one unit diode (226 ns).
-- Fix: 20 and 40 boost units and the boost-release cancellation capacitors resized (3x3 and 8x8 um
-  MIM): 115 ns at tt. The cancellation is tuned at tt; the corners may need a boost that does not
-  kick, which is open in `signoff/pending`.
+- Cause: the delay line's starve gates are several picofarads on VBN and VBP, several times the load
+  the boost had been sized for; a larger boost (40 and 80 units) kicked VBN up by 20 % when it ended,
+  and VBN recovered through one unit diode (226 ns).
+- Fix: the second cut of gm_bias (below), with 5 boost units on VBN and 16 on VBP sized against the
+  delay line: settle_ns = 87 at tt (startup bench, 2026-12-22).
+
+## gm_bias: other failures met in its block benches
+These were met in gm_bias block benches with a stand-in load, not in the project.
+- Start-up stalled for about 80 ns: the first start-up branch lost its drive as the core rose. Fix:
+  the start-up device pulls the PMOS mirror gate to ground, and a MIM capacitor from EN kicks it.
+- The boosted voltage landed 37 % off: boost copies of another channel length. Fix: every boost unit
+  has the geometry of the main units (same current density).
+- Ending the boost pushed the core 8 % off for 40 ns: switched drains swung against the core nodes.
+  Fix: the PMOS boost copies are gate-switched and the NMOS copies take their gate from VBN.
+- RDY never rose (and the boost stayed on, 101 uA): a very narrow transistor meant as a 0.1x mirror
+  piece gave 0.21x. Fix: no narrow devices in ratios; RDY compares a replica with half a core copy
+  (trip near 60 %) and also waits for the end of the boost.
+- RDY failed to rise in 3 of 20 fixed-seed mismatch samples with a 91 % trip point. Fix: the 60 %
+  trip point above; it rose in all 20.
 
 ## Benches: a control-section comparison and {vdd} in a control section
 - Failed: the startup bench printed settle_ns = -10, and the delay bench's measures found nothing.
@@ -103,3 +116,13 @@ in the benches only); their figures are from those runs and were not run again s
   impulse's edges through too coarsely. The same deck with 10 ps and with 2 ps steps agreed within
   2 %.
 - Fix: pulse and modes benches run with a 10 ps maximum step (3.6 and 4.6 minutes at tt).
+
+## driver: bursts of 0.08 Vpp at ss (open)
+- Failed: in the whole `signoff run` of 2026-12-22 the pulse bench gave 0.079 Vpp at slow_cold and
+  0.080 Vpp at slow_hot (1.80 Vpp at tt).
+- Cause, as far as seen: at ss and 1.62 V the impulses (about 150 ps wide at the impulse former)
+  shrink through the three predriver stages, whose last stage is skewed for a fast turn-off, and the
+  unit PMOS gates barely fall (a block run at slow_hot, code 6: the peak cell's gate reached 0.97 V).
+- Fix: not made yet. Trials in block runs at slow_hot (not kept): a less skewed last stage gave
+  0.31 Vpp; with stronger pull-downs in stages 1 and 2 as well, 0.95 Vpp but four lobes. The stage
+  ratios are to be set at every corner together; the swing rows stay in `signoff/pending`.

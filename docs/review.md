@@ -10,12 +10,12 @@ run; every figure is from the schematic. Runs were made on 2026-12-22.
 
 | id | finding | built | shown by | state |
 |---|---|---|---|---|
-| R1 | trim law, range and residual do not close | capacitive trim: binary-weighted units (1, 2, 4) of an nfet gate capacitor on every stage output, switched by a local trim line; the starve devices are the same at every code | `make trim-sweep` (docs/trim_sweep.md: tau and step per code at tt, slow_hot, fast_cold) | built; range and residual over the corners open (corners are not closed) |
+| R1 | trim law, range and residual do not close | capacitive trim: binary-weighted units (1, 2, 4) of an nfet gate capacitor on every stage output, switched by a local trim line; the starve devices are the same at every code | `make trim-sweep` (docs/trim_sweep.md, 2026-12-22: tau falls monotonically with the code at tt, slow_hot and fast_cold, steps 3.3 to 6.2 %) | built; the step is under its 5 % floor at most codes and the range does not cover the corners (pending: trim_range) |
 | R2 | trim search at the wrong passive corner, or at the corner's V and T | the pulse bench builds its search deck from $SIGNOFF_HEADER with only .temp and vdd rewritten, prints search_temp_c and search_vdd, and exits non-zero unless 27 C and 1.8 V | tests/test_deck.py (a res-high header keeps its res-high line); pulse at tt printed search_temp_c = 27, search_vdd = 1.8 | handled |
 | R3 | swing at slow_hot near 0.8 V | unit PMOS W = 12 um, peak cell 6 units; 1.76 Vpp at tt | pulse at tt; slow_hot in the whole `signoff run` | open at slow_hot until the corners are closed (pending) |
 | R4 | burst charge through the bond wires, and a second trigger | 60 x 1.7 pF MOS decoupling in the driver (about 100 pF); timing blocks on vddt (30 ohm, 20 pF); trig_det lock-out until T5 falls | pulse at tt: vdd_min_mv = 1757.5 (dip 42 mV); modes at tt: lobes_slow_edge = 5 with 2 ns TRIG edges | handled at tt |
 | R5 | enable edges and early triggers | ok = EN and RDY arms trig_det and is the third NOR input of every impulse; EN low resets every inner node of the line; RDY from a starve-current replica | modes at tt: every mode row met (no lobe on EN edges, 0 or 5 lobes for triggers 20, 50, 150 ns after EN, no stuck current) | handled at tt |
-| R6 | start-up does not fit | EN one-shot boost in gm_bias (20 extra units on VBN, 40 on VBP, ended by a timer), RDY only after the boost; settle_ns taken on the starve current (replica of a starve unit) | startup at tt: settle_ns = 115, ramp_ratio = 1.000 | met at tt; the boost-release charge is cancelled by two small MIM capacitors tuned at tt, so the corners may move it (pending) |
+| R6 | start-up does not fit | EN one-shot boost in gm_bias (5 extra source and diode units on VBN, 16 on VBP, at the final current density, ended by a timer that tracks the bias); RDY only after the boost and once a starve replica passes about 60 % of a core copy; settle_ns taken on the starve current (replica of a starve unit) | startup bench (settle_ns, ramp_ratio) at every corner in the whole `signoff run` | see the startup rows in `signoff/pending` and docs/ci_time.md |
 | R7 | mismatch split over its target | starve devices of 35 um2 (nfet W=70 L=0.5) and 70 um2 (pfet W=140 L=0.5) | spread row (30 seeds at tt) in the whole `signoff run` | see `signoff/pending` for the spread figure |
 | R8 | planted fault 1 would not fail the idle row | not built: the fault (a start-up device off its net) is to fail startup_ramp | - | pending (fault_startup_open) |
 | R9 | planted fault 2 would fail no check | the delay bench prints each tap delay and tap_skew_pct, held by the project row tap_skew (<= 4 %) | delay at tt: tap_skew_pct = 3.4 %; the fault itself is not built | row built; fault pending (fault_tap_skew) |
