@@ -31,9 +31,9 @@ build/netlist/%.spice: xschem/%.sch
 	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-build/cells/%.spice: tools/cells/%.py
+build/cells/%.spice: tools/cells/%.py tools/cells/kit.py
 	@mkdir -p build/cells
-	$(PYTHON) $< > $@
+	$(PYTHON) tools/cells/$*.py > $@
 
 schematics: $(GENERATED:%=build/cells/%.spice)
 	@for c in $(GENERATED); do $(PYTHON) tools/spice2sch.py build/cells/$$c.spice xschem/$$c.sch || exit 1; done

@@ -4,14 +4,11 @@ Generator of xschem/delay_line.sch: `make schematics` runs this, then tools/spic
 netlist as the schematic, with each reason below beside its device. Sizes are set in P (and
 the unit counts); a value on the command line (name=value) overrides one for a trial run.
 """
-import sys
-P = dict(wps=168.0, wns=84.0, wp=4.2, wn=2.1, ls=0.5, wc=0.42, lc=0.6, d5p=2.1, d5n=1.05)
-for a in sys.argv[1:]:
-    k, v = a.split("="); P[k] = float(v)
+from kit import mos, overrides
 
-def mos(name, kind, d, g, s, b, w, l, why):
-    ad = round(w * 0.29, 4); pd = round(2 * (w + 0.29), 4)
-    return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 L={l} W={w} nf=1 ad={ad} as={ad} pd={pd} ps={pd} ; {why}"
+P = dict(wps=168.0, wns=84.0, wp=4.2, wn=2.1, ls=0.5, wc=0.42, lc=0.6, d5p=2.1, d5n=1.05)
+overrides(P)
+
 
 L = [".subckt delay_line T0 VBN VBP EN TRIM2 TRIM1 TRIM0 T1 T2 T3 T4 T5 VDD VSS",
      "* outputs: T1 T2 T3 T4 T5",

@@ -4,19 +4,11 @@ Generator of xschem/driver.sch: `make schematics` runs this, then tools/spice2sc
 netlist as the schematic, with each reason below beside its device. Sizes are set in P (and
 the unit counts); a value on the command line (name=value) overrides one for a trial run.
 """
-import sys
+from kit import mos, overrides
+
 P = dict(wp=12.0, wn=2.0, s1p=3.0, s1n=1.5, s2p=9.0, s2n=4.5, s3p=5.4, s3n=1.8,
          dap=12.0, dan=4.0, dbp=24.0, dbn=18.0, ndec=60)
-UNITS = [2, 4, 6, 4, 2]
-for a in sys.argv[1:]:
-    k, v = a.split("=")
-    if k == "units":
-        UNITS = [int(x) for x in v.split(",")]
-    else:
-        P[k] = float(v)
-def mos(name, kind, d, g, s, b, w, l, why):
-    w = round(w, 3); ad = round(w * 0.29, 4); pd = round(2 * (w + 0.29), 4)
-    return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 L={l} W={w} nf=1 ad={ad} as={ad} pd={pd} ps={pd} ; {why}"
+UNITS = overrides(P, lists=("units",)).get("units", [2, 4, 6, 4, 2])
 nmax = max(UNITS)
 L = [".subckt driver PU1 PU2 PU3 PU4 PU5 DNP DNN OUTP OUTN VDD VSS",
      "* outputs: OUTP OUTN",

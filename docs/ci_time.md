@@ -18,5 +18,8 @@ Whole `signoff run signoff/uwb_tx.toml`: 9 min 5 s wall, 51 min 25 s CPU (run of
 16:49 to 16:58). On 2 cores that is about 26 minutes plus pytest (about 20 s), inside the 30-minute
 aim; the CI log of each landing prints `make test`'s own time (`CI: make test took ... s`).
 
+`.ci/run` on a clean clone with an empty HOME (2026-12-22, 17:17 to 17:28): 10 min 39 s wall,
+59 min CPU; `make test` took 638 s of it (pytest 18 s, the whole `signoff run` 617 s of spec checks).
+
 Outside CI (make targets): `make trim-sweep` runs the delay bench for 8 codes at 3 corners
-(24 runs, one at a time).
+(24 runs, one at a time): 3 min 34 s on 2026-12-22.
