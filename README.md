@@ -40,8 +40,9 @@ the other leg's pull-downs hold it at VSS. At rest both legs of every cell sit a
 ## Results (schematic, typical corner)
 
 Every figure below is from the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), from the
-whole `signoff run signoff/uwb_tx.toml` made on 2026-12-22 (its tt runs of each bench). The limits
-are the specification's; the project rows are the project's own.
+whole `signoff run signoff/uwb_tx.toml` made on 2026-12-22 (its tt runs of each bench); `signoff sim
+signoff/uwb_tx.toml pulse --corner tt` (`make sim`) printed the same pulse figures the same day. The
+limits are the specification's; the project rows are the project's own.
 
 | figure | value | limit | bench |
 |---|---|---|---|
