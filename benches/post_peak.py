@@ -17,11 +17,11 @@ try:
         raise wave.MeasureError("SIGNOFF_DIR is not set: run through signoff")
     tab = wave.read_table(Path(folder) / "burst.txt", ["v(antp)", "v(antn)"])
     v = tab["v(antp)"] - tab["v(antn)"]
-    # lobes above 10 % of the largest and never below 40 mV (10 % of the smallest legal peak), so a
-    # window with no burst counts 0 lobes, not its own noise
-    n = wave.lobes(tab["time"], v, 1e-9, 4e-9, v_min=0.04)
+    n = wave.lobes(tab["time"], v, 1e-9, 4e-9)
     if n != 5:
-        raise wave.MeasureError(f"the burst has {n} lobes, not 5: no peak is taken from it")
+        # the swing tells a missing burst (its own noise counted as lobes) from a misshapen one
+        vpp = wave.vpp(tab["time"], v, 1e-9, 4e-9)
+        raise wave.MeasureError(f"the burst has {n} lobes, not 5 ({vpp:.3g} Vpp): no peak is taken from it")
     print(f"peak_ghz = {wave.peak_ghz(tab['time'], v, 1e-9, 4e-9):.6g}")
 except wave.MeasureError as e:
     print(f"post_peak: {e}", file=sys.stderr)

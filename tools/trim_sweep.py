@@ -5,8 +5,9 @@ Runs `signoff sim signoff/uwb_tx.toml delay --corner C --at code=N` for N = 0..7
 (ss with res and cap high) and fast_cold (ff with res and cap low), each at that corner's own
 supply and temperature, and writes a Markdown table of tau (ps), the tap skew and the step of
 f0 = 1/tau from one code to the next. `make trim-sweep` writes its output to docs/trim_sweep.md.
-A run that prints no tau_ps or tap_skew_pct is written down as failed and makes the sweep exit 1;
-a run whose tap skew misses the project's 4 % row is kept, with its skew; nothing is left out.
+A run that fails, or prints no tau_ps or tap_skew_pct, is written down as failed and makes the sweep
+exit 1; a run whose only miss is the project's 4 % tap_skew row is kept, with its skew. Nothing is
+left out of the table.
 """
 import re
 import subprocess
@@ -26,9 +27,12 @@ def run(corner, code):
         m = re.search(rf"\b{name}\s*=\s*{NUM}", out)
         if m:
             figs[name] = float(m.group(1))
-    # signoff sim exits non-zero when a row is missed (here: tap_skew above 4 %); that run still
-    # measured tau, and its tap skew stands in the table. A run that printed no tau failed.
-    if "tau_ps" not in figs or "tap_skew_pct" not in figs:
+    # signoff sim exits non-zero when a row is missed. A run whose only miss is the tap_skew row
+    # still measured tau, and its tap skew stands in the table; any other non-zero exit, or a run
+    # that printed no tau or tap skew, failed.
+    only_skew_missed = (re.search(r"row tap_skew, missed", out) is not None
+                        and re.search(r"\b(error|not measured|failed|crash)", out, re.I) is None)
+    if (p.returncode != 0 and not only_skew_missed) or "tau_ps" not in figs or "tap_skew_pct" not in figs:
         return None, " ".join(out.split()[-12:])
     return figs, ""
 

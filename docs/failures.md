@@ -117,6 +117,30 @@ These were met in gm_bias block benches with a stand-in load, not in the project
   2 %.
 - Fix: pulse and modes benches run with a 10 ps maximum step (3.6 and 4.6 minutes at tt).
 
+## delay_line: tap skew over 4 % at tt and fast_cold
+- Failed: in the second whole `signoff run` of 2026-12-22 the delay bench gave a tap skew of 4.40 %
+  at tt and 4.58 % at fast_cold; the fifth tap was the slow one (118.7 ps against a 113.7 ps mean at
+  tt).
+- Cause: the dummy on T5 was a whole next-stage input, and T5 also carries trig_det's lock-out gates,
+  so T5 was loaded more than the other taps.
+- Fix: the T5 dummy halved (2.1/1.05 um): 1.5 % at tt and at most 2.8 % over the five corners in the
+  third whole `signoff run` (16:49).
+
+## gm_bias: no burst in 2 of 30 mismatch samples
+- Failed: in the first whole `signoff run` of 2026-12-22 the spread bench found no burst at all in
+  samples 4 and 24 (0.0 Vpp); the other 28 gave sigma/mean 1.91 %.
+- Cause: the first gm_bias compared its replica with a 91 % trip point; under mismatch RDY did not
+  rise, so the trigger was refused (its block benches showed RDY failing in 3 of 20 seeds).
+- Fix: the second cut of gm_bias (trip near 60 % of a core copy, after the boost): all 30 samples
+  burst, sigma/mean 1.32 % in the third whole `signoff run` (16:49).
+
+## Trim sweep: runs counted as failed when only the tap skew row was missed
+- Failed: the first `make trim-sweep` listed 9 of 24 runs as failed.
+- Cause: `signoff sim` exits non-zero when a row is missed; the sweep took every non-zero exit as a
+  failed simulation, although those runs had measured tau (their tap skew was above 4 %).
+- Fix: a run whose only miss is the tap_skew row is kept with its skew; any other non-zero exit, or a
+  run without tau or tap skew, still fails the sweep.
+
 ## driver: bursts of 0.08 Vpp at ss (open)
 - Failed: in the whole `signoff run` of 2026-12-22 the pulse bench gave 0.079 Vpp at slow_cold and
   0.080 Vpp at slow_hot (1.80 Vpp at tt).
