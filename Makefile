@@ -1,22 +1,19 @@
 # enamel-burst: build, simulate and sign off the UWB transmitter macro.
 #   make netlist     leaf-cell netlists from the xschem schematics (build/netlist/)
-#   make schematics  regenerate the generated schematics (delay_line, gm_bias, impulse_former, driver)
-#                    from tools/cells/*.py through tools/spice2sch.py
-#   make check-schematics  each generated schematic's netlist equals its generator's, device by device
 #   make sim         the whole transmitter at typical: signoff sim ... pulse --corner tt
 #   make test        pytest, then `signoff run` on each configuration in signoff/, then the pending list
-#   make trim-sweep  the delay bench over the 8 trim codes at three corners (docs/trim_sweep.md)
-#   make plots       docs/img/pulse_tt.png from a fresh pulse run at tt (needs matplotlib)
-#   make break-measure  break each measurement on a copy; the tests must fail (docs/measurements.md)
+#   make trim-sweep  tau at the 8 trim codes at three processes, 1.8 V and 27 C (doc/trim_sweep.md)
+#   make crossings   the benches at the crossings outside CI (doc/crossings.md)
+#   make plots       doc/img/pulse_tt.png from a fresh pulse run at tt (needs matplotlib)
+#   make break-measure  break each measurement on a copy; the tests must fail (doc/measurements.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := trig_det delay_line gm_bias impulse_former driver
-GENERATED := delay_line gm_bias impulse_former driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics check-schematics plots sim test pytest signoff trim-sweep break-measure clean
+.PHONY: all netlist plots sim test pytest signoff trim-sweep crossings break-measure clean
 
 all: netlist
 
@@ -31,16 +28,6 @@ build/netlist/%.spice: xschem/%.sch
 	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-build/cells/%.spice: tools/cells/%.py tools/cells/kit.py
-	@mkdir -p build/cells
-	$(PYTHON) tools/cells/$*.py > $@
-
-schematics: $(GENERATED:%=build/cells/%.spice)
-	@for c in $(GENERATED); do $(PYTHON) tools/spice2sch.py build/cells/$$c.spice xschem/$$c.sch || exit 1; done
-
-check-schematics: $(GENERATED:%=build/cells/%.spice) netlist
-	@for c in $(GENERATED); do $(PYTHON) tools/spice2sch.py --check build/cells/$$c.spice build/netlist/$$c.spice || exit 1; done
-
 sim: netlist
 	signoff sim signoff/uwb_tx.toml pulse --corner tt
 
@@ -51,19 +38,22 @@ signoff: netlist
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: pytest check-schematics signoff
+test: pytest signoff
 	@echo "== signoff/pending: every open item, with its reason"
 	@cat signoff/pending
 
 plots: sim
-	@mkdir -p docs/img
-	$(PYTHON) tools/plot_pulse.py build/signoff/uwb_tx.sim.pulse/spec/pulse/tt docs/img/pulse_tt.png
+	@mkdir -p doc/img
+	$(PYTHON) tools/plot_pulse.py build/signoff/uwb_tx.sim.pulse/spec/pulse/tt doc/img/pulse_tt.png
 
 trim-sweep: netlist
-	$(PYTHON) tools/trim_sweep.py > docs/trim_sweep.md
+	$(PYTHON) tools/trim_sweep.py > doc/trim_sweep.md
+
+crossings: netlist
+	$(PYTHON) tools/crossings.py > doc/crossings.md
 
 break-measure:
-	$(PYTHON) tools/break_measure.py
+	$(PYTHON) tools/break_measure.py > doc/measurements.md
 
 clean:
 	rm -rf build

@@ -252,9 +252,11 @@ def f10_edges_ghz(t, v, t0, t1, bin_hz: float = 10e6, drop_db: float = 10.0) -> 
     lo is the crossing below the lowest bin (above DC) whose magnitude is within drop_db of the
     peak, hi the crossing above the highest such bin, each linearly interpolated in magnitude
     between the two bins that straddle the threshold. Taking the outermost crossings keeps a
-    spectral hump above the threshold inside the band, as the band row needs. Raises if the
-    spectrum does not fall drop_db below its peak above DC on the low side, or before the
-    Nyquist frequency on the high side.
+    spectral hump above the threshold inside the band, as the band row needs. Where |V(f)|
+    stays within drop_db of its peak down to the first bin above DC, the band reaches DC and lo
+    is 0.0 (design review R15: a malformed burst then fails the band row with that figure, and
+    every other figure of the burst stands). Raises if the spectrum does not fall drop_db below
+    its peak before the Nyquist frequency on the high side.
     """
     drop_db = _finite(drop_db, "drop_db")
     if drop_db <= 0:
@@ -264,16 +266,16 @@ def f10_edges_ghz(t, v, t0, t1, bin_hz: float = 10e6, drop_db: float = 10.0) -> 
     thr = mag[k] * 10.0 ** (-drop_db / 20.0)
     above = np.nonzero(mag[1:] >= thr)[0] + 1
     k_lo, k_hi = int(above.min()), int(above.max())
-    if k_lo <= 1:
-        raise MeasureError("low -%g dB edge not found: |V(f)| stays within %g dB of the peak "
-                           "down to DC" % (drop_db, drop_db))
     if k_hi >= mag.size - 1:
         raise MeasureError("high -%g dB edge not found: |V(f)| stays within %g dB of the peak "
                            "up to the Nyquist frequency" % (drop_db, drop_db))
     df = freq[1] - freq[0]
-    # low side: mag[k_lo - 1] < thr <= mag[k_lo]
-    a, b = mag[k_lo - 1], mag[k_lo]
-    lo = (k_lo - 1 + (thr - a) / (b - a)) * df
+    if k_lo <= 1:
+        lo = 0.0  # within drop_db of the peak down to DC: the band reaches 0 Hz
+    else:
+        # low side: mag[k_lo - 1] < thr <= mag[k_lo]
+        a, b = mag[k_lo - 1], mag[k_lo]
+        lo = (k_lo - 1 + (thr - a) / (b - a)) * df
     # high side: mag[k_hi] >= thr > mag[k_hi + 1]
     a, b = mag[k_hi], mag[k_hi + 1]
     hi = (k_hi + (a - thr) / (a - b)) * df
@@ -436,3 +438,48 @@ def settle_ns(t, x, t_en, tol: float = 0.02) -> float:
     e0, e1 = err[k], err[k + 1]
     frac = (e0 - band) / (e0 - e1)
     return float((tw[k] + frac * (tw[k + 1] - tw[k]) - t_en) * 1e9)
+
+
+# ----------------------------------------------------------------------------------------------
+# Edges and pulses of inner nodes (delay bench)
+# ----------------------------------------------------------------------------------------------
+
+def crossings(t, s, t0, t1, rising: bool) -> np.ndarray:
+    """Times in [t0, t1] where s crosses zero upward (rising=True) or downward, linearly
+    interpolated between samples. s is a node voltage less its threshold (which may itself move
+    with a rail). A sample exactly at zero counts on the side it leaves to."""
+    tw, sw = _window(t, s, t0, t1, "s")
+    pos = sw > 0
+    if rising:
+        k = np.nonzero(~pos[:-1] & pos[1:])[0]
+    else:
+        k = np.nonzero(pos[:-1] & ~pos[1:])[0]
+    a, b = sw[k], sw[k + 1]
+    frac = np.where(b != a, a / (a - b), 0.0)
+    return tw[k] + frac * (tw[k + 1] - tw[k])
+
+
+def first_crossing(t, s, t0, t1, rising: bool) -> float:
+    """The first crossing of `crossings`; raises if there is none in the window."""
+    c = crossings(t, s, t0, t1, rising)
+    if c.size == 0:
+        raise MeasureError("no %s crossing in [%g, %g]" % ("rising" if rising else "falling", t0, t1))
+    return float(c[0])
+
+
+def low_pulse(t, s, t0, t1) -> Tuple[float, float]:
+    """(start, width) in seconds of the first pulse of s below zero in [t0, t1]: its falling
+    crossing and the next rising one. Raises if either is missing (no pulse, or one that does
+    not end inside the window)."""
+    start = first_crossing(t, s, t0, t1, rising=False)
+    end = first_crossing(t, s, start, t1, rising=True)
+    return start, end - start
+
+
+def both_below_s(t, a, b, t0, t1, dt: float = 0.1e-12) -> float:
+    """Total time in [t0, t1] during which a < 0 and b < 0 together, in seconds (each record
+    resampled at dt; a and b are node voltages less their thresholds)."""
+    _, au = uniform(t, a, t0, t1, dt)
+    _, bu = uniform(t, b, t0, t1, dt)
+    both = (au < 0) & (bu < 0)
+    return float(np.count_nonzero(both[:-1] & both[1:]) * dt)

@@ -46,3 +46,20 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(mr.BenchError):
         mr.header_and_cells()
+
+
+def test_tap_skew_takes_the_worst_tap_in_both_orders():
+    from benches.delay import skew_pct
+    d = [110.0, 112.0, 120.0, 111.0, 107.0]   # mean 112: worst is +8 ps, not -5 ps
+    assert skew_pct(d, 112.0) == pytest.approx(100 * 8 / 112)
+    assert skew_pct(list(reversed(d)), 112.0) == pytest.approx(100 * 8 / 112)
+    d2 = [112.0, 112.0, 104.0, 112.0, 112.0]  # a slow-side worst of -8 ps counts the same
+    assert skew_pct(d2, 112.0) == pytest.approx(100 * 8 / 112)
+
+
+def test_delay_bench_refuses_an_unknown_part():
+    import subprocess, sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    p = subprocess.run([sys.executable, "benches/delay.py", "sweep"], cwd=root, capture_output=True, text=True)
+    assert p.returncode != 0 and "usage" in p.stderr and p.stdout == ""

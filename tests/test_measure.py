@@ -155,11 +155,29 @@ def test_f10_edges_closed_form_for_a_gaussian(times):
     assert (lo, hi) == (pytest.approx((f - d) / 1e9, abs=GHZ_TOL), pytest.approx((f + d) / 1e9, abs=GHZ_TOL))
 
 
-def test_f10_low_edge_missing_raises(times):
-    """At 2 GHz and 150 ps |X(0)| is only 9.8 dB below the peak: no low edge above DC."""
-    v = spec_pulse(times, 2e9, 150e-12, TC)
-    with pytest.raises(MeasureError, match="low"):
-        measure.f10_edges_ghz(times, v, TC - 2e-9, TC + 2e-9)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_f10_band_down_to_dc_gives_a_zero_low_edge(times, sign):
+    """Design review R15: at 2 GHz and 150 ps |X(0)| is only 9.8 dB below the peak, so the
+    spectrum stays within 10 dB of its peak down to DC: the low edge is 0 GHz, and the high edge
+    is still the analytic one."""
+    f, sigma = 2e9, 150e-12
+    g0 = analytic_mag(0.0, f, sigma) / analytic_mag(analytic_peak_hz(f, sigma), f, sigma)
+    assert -10.0 < 20 * math.log10(g0) < -9.0   # the case is what it claims to be
+    v = sign * spec_pulse(times, f, sigma, TC)
+    lo, hi = measure.f10_edges_ghz(times, v, TC - 2e-9, TC + 2e-9)
+    peak = analytic_peak_hz(f, sigma)
+    thr = analytic_mag(peak, f, sigma) * 10 ** -0.5
+    a_hi = brentq(lambda nu: analytic_mag(nu, f, sigma) - thr, peak, 4 * f, xtol=1.0)
+    assert lo == 0.0
+    assert hi == pytest.approx(a_hi / 1e9, abs=GHZ_TOL)
+
+
+def test_f10_band_just_above_dc_keeps_its_low_edge(times):
+    """At 2.2 GHz and 150 ps |X(0)| is more than 10 dB down: the low edge lies above DC (not 0)."""
+    f, sigma = 2.2e9, 150e-12
+    lo, _ = measure.f10_edges_ghz(times, spec_pulse(times, f, sigma, TC), TC - 2e-9, TC + 2e-9)
+    assert lo == pytest.approx(analytic_edges_hz(f, sigma)[0] / 1e9, abs=GHZ_TOL)
+    assert lo > 0.05
 
 
 def test_spectrum_of_silence_raises(times):
@@ -549,3 +567,53 @@ def test_cli_missing_column_prints_no_figure(burst_files):
     assert res.returncode != 0
     assert res.stdout == ""
     assert "v(out)" in res.stderr
+
+
+# ----------------------------------------------------------------------------------------------
+# Edges and pulses of inner nodes (delay bench)
+# ----------------------------------------------------------------------------------------------
+
+def smooth_low_pulse(t, start, width, edge=20e-12, rail=1.5):
+    """A node that falls from rail to 0 at `start` and rises back at start + width, with
+    raised-cosine edges of `edge` (10-90 % about 0.6 x edge) centred on those times, less rail/2:
+    its zero crossings are exactly start and start + width."""
+    def step(u):  # 0 before -edge/2, 1 after +edge/2
+        x = np.clip(u / edge + 0.5, 0.0, 1.0)
+        return 0.5 - 0.5 * np.cos(np.pi * x)
+    v = rail * (1.0 - step(t - start) + step(t - start - width))
+    return v - rail / 2
+
+
+@pytest.mark.parametrize("start,width", [(1.2e-9, 113e-12), (1.5e-9, 87.3e-12)])
+def test_low_pulse_start_and_width(times, start, width):
+    s = smooth_low_pulse(times, start, width)
+    t0, w = measure.wave.low_pulse(times, s, 1e-9, 3e-9)
+    assert t0 == pytest.approx(start, abs=0.05e-12)
+    assert w == pytest.approx(width, abs=0.1e-12)
+
+
+def test_crossings_both_directions_and_order(times):
+    s = np.sin(2 * np.pi * 1e9 * (times - 0.25e-9))       # zeros at 0.25 + k/2 ns
+    up = measure.wave.crossings(times, s, 0.1e-9, 3.1e-9, rising=True)
+    down = measure.wave.crossings(times, s, 0.1e-9, 3.1e-9, rising=False)
+    np.testing.assert_allclose(up, [0.25e-9, 1.25e-9, 2.25e-9], atol=0.01e-12)
+    np.testing.assert_allclose(down, [0.75e-9, 1.75e-9, 2.75e-9], atol=0.01e-12)
+    assert measure.wave.first_crossing(times, s, 0.5e-9, 3e-9, rising=True) == pytest.approx(1.25e-9, abs=0.01e-12)
+
+
+def test_no_crossing_raises(times):
+    with pytest.raises(MeasureError, match="no falling"):
+        measure.wave.first_crossing(times, np.ones_like(times), 1e-9, 2e-9, rising=False)
+    # a pulse that has not ended inside the window
+    s = smooth_low_pulse(times, 1.9e-9, 300e-12)
+    with pytest.raises(MeasureError, match="no rising"):
+        measure.wave.low_pulse(times, s, 1e-9, 2e-9)
+
+
+@pytest.mark.parametrize("overlap", [0.0, 7e-12, 25e-12])
+def test_both_below_measures_the_overlap_in_both_orders(times, overlap):
+    a = smooth_low_pulse(times, 2.0e-9, 110e-12)
+    b = smooth_low_pulse(times, 2.11e-9 - overlap, 110e-12)
+    for x, y in ((a, b), (b, a)):
+        got = measure.wave.both_below_s(times, x, y, 1e-9, 4e-9)
+        assert got == pytest.approx(overlap, abs=0.3e-12)

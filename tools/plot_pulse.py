@@ -3,7 +3,7 @@
 
 Usage: plot_pulse.py RUN_FOLDER OUT.png
 RUN_FOLDER is the folder of a `signoff sim signoff/uwb_tx.toml pulse --corner C` run, holding the
-waveform pulse.txt that the bench wrote. `make plots` makes docs/img/pulse_tt.png from the tt run.
+waveform pulse.txt that the bench wrote. `make plots` makes doc/img/pulse_tt.png from the tt run.
 The figures on the plot are computed here with measure/ from the same waveform.
 """
 import sys
