@@ -10,7 +10,8 @@
 * burst: the timing blocks' own burst charge (about 0.5 pC) comes from the 20 pF (about 25 mV).
 XRT VDD vddt sky130_fd_pr__res_generic_po W=2 L=1.2
 XCT vddt VSS VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20
-xtd TRIG EN RDY T5 T0 vddt VSS trig_det
+* trig_det takes VBN: its T0 pull-down is starved like a delay-line tap's falling edge.
+xtd TRIG EN RDY T5 T0 vddt VSS VBN trig_det
 xgb EN VBN VBP RDY vddt VSS gm_bias
 xdl T0 VBN VBP EN TRIM2 TRIM1 TRIM0 T1 T2 T3 T4 T5 vddt VSS delay_line
 xif T0 T1 T2 T3 T4 T5 EN RDY PU1 PU2 PU3 PU4 PU5 DNP DNN vddt VSS impulse_former

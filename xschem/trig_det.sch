@@ -21,6 +21,7 @@ C {ipin.sym} -900 -80 0 0 {name=p4 lab=T5}
 C {opin.sym} -900 -40 0 0 {name=p5 lab=T0}
 C {iopin.sym} -900 0 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -900 40 0 0 {name=p7 lab=VSS}
+C {ipin.sym} -900 80 0 0 {name=p8 lab=VBN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.3 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l1 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} -20 -200 0 1 {name=l2 sig_type=std_logic lab=TRIG}
@@ -333,30 +334,36 @@ C {lab_pin.sym} 3580 220 0 1 {name=l206 sig_type=std_logic lab=l}
 C {lab_pin.sym} 3620 250 0 0 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 220 0 0 {name=l208 sig_type=std_logic lab=VSS}
 T {latch NAND lb stack} 3720 210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 360 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 360 0 0 {name=M53 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 390 0 0 {name=l209 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 3580 360 0 1 {name=l210 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 3620 330 0 0 {name=l211 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 360 0 0 {name=l212 sig_type=std_logic lab=VDD}
-T {first buffer stage} 3720 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {first buffer stage PMOS W=1.68: raises l1 fast enough for the 2 um output pull-down (l1 edge well under the T0 edge)} 3720 350 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 470 0 0 {name=l213 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 3580 500 0 1 {name=l214 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 3620 530 0 0 {name=l215 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 500 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {first buffer stage} 3720 490 0 0 0.18 0.18 {}
+T {first buffer stage NMOS W=0.84, half the PMOS} 3720 490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 640 0 0 {name=M55 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 670 0 0 {name=l217 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 3580 640 0 1 {name=l218 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 3620 610 0 0 {name=l219 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 640 0 0 {name=l220 sig_type=std_logic lab=VDD}
-T {output stage, sized like a delay-line stage output} 3720 630 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=M56 L=0.15 W=0.85 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output pull-up W=2: T0's rising (reset) edge, not timed} 3720 630 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=M56 L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 750 0 0 {name=l221 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 3580 780 0 1 {name=l222 sig_type=std_logic lab=l1}
-C {lab_pin.sym} 3620 810 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 810 0 0 {name=l223 sig_type=std_logic lab=ts0}
 C {lab_pin.sym} 3620 780 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {output pull-down W=0.85: slowed so T0 falls at a tap's edge rate (first tap delay within 1 % of the mean, delay bench at tt)} 3720 770 0 0 0.18 0.18 {}
+T {output pull-down W=5.5 L=0.15 on a starve device: the same pair as a delay-line tap's falling edge (delay_line MNB, MNBS), because T0 carries a tap's load (the line's trim capacitors included) and so falls at a tap's rate at every code, process and temperature (an unstarved W=2 pull-down stayed fast cold while the starved taps slowed: tap skew 7.3 % at ss, -40 C)} 3720 770 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 780 0 0 {name=M56S L=0.5 W=62 nf=1 mult=1 ad=17.98 as=17.98 pd=124.58 ps=124.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 750 0 0 {name=l227 sig_type=std_logic lab=ts0}
+C {lab_pin.sym} 4780 780 0 1 {name=l228 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 4820 810 0 0 {name=l229 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 780 0 0 {name=l230 sig_type=std_logic lab=VSS}
+T {starve device of T0's falling edge, 62 reference units on VBN (nfet W=1 L=0.5), as delay_line MNBS} 4920 770 0 0 0.18 0.18 {}
 C {capa.sym} 3600 920 0 0 {name=C1_wire m=1 value=3f}
 C {lab_pin.sym} 3600 890 0 0 {name=l225 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 3600 950 0 0 {name=l226 sig_type=std_logic lab=VSS}

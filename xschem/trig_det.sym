@@ -31,3 +31,6 @@ B 5 -2.5 -72.5 2.5 -67.5 {name=VDD dir=inout}
 L 7 0 50 0 70 {}
 T {VSS} 5 45 0 0 0.15 0.15 {}
 B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout}
+L 7 -90 40 -70 40 {}
+T {VBN} -65 34 0 0 0.15 0.15 {}
+B 5 -92.5 37.5 -87.5 42.5 {name=VBN dir=in}
