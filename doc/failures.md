@@ -150,3 +150,72 @@ These were met in gm_bias block benches with a stand-in load, not in the project
 - Fix: not made yet. Trials in block runs at slow_hot (not kept): a less skewed last stage gave
   0.31 Vpp; with stronger pull-downs in stages 1 and 2 as well, 0.95 Vpp but four lobes. The stage
   ratios are to be set at every corner together; the swing rows stay in `signoff/pending`.
+
+## Second cut (corners): failures met on 2026-12-22
+
+The failures below were met while the blocks were reworked for the corners, in block runs at the
+corners that are not kept in the project (a 1.50 V source stood in for the timing rail in the
+delay-line and impulse-path block runs only); their figures are from those runs, on the schematic.
+
+### impulse_former: no impulse on a 1.5 V timing rail
+- Failed: the first cut's NOR3 (three PMOS in series) rose only to 1.23 V on the 1.5 V rail.
+- Cause: three series PMOS have too little drive at 1.5 V.
+- Fix: ok moved into the tap gate (tkb = NAND2(T(k), ok)); the impulse is a NOR2(T(k-1), tkb).
+
+### impulse_former: leg-off signal made as a NAND of the impulse buffers reached 1.27 V
+- Failed: OFFP = NAND3(j1, j3, j5) on the rail never turned the legs off.
+- Cause: the NAND's own capacitance and the load it adds to the j nodes.
+- Fix: the leg logic moved into the driver, built from the cells' own stage-1 outputs; only
+  PU1..PU5 cross from the timing rail to VDD.
+
+### driver: three predriver stages left the unit PMOS gate at 0.15 to 0.25 x VDD
+- Failed: with a three-stage predriver (fan-out about 4 counted with wire) the unit PMOS gates fell
+  only to 0.15 to 0.25 x VDD and their pulses were 80 ps wide.
+- Cause: too much fan-out per stage for a pulse one tap delay long at slow_hot.
+- Fix: five stages at fan-out 2 to 2.5, the same for every cell and for both legs.
+
+### driver: a NOR3 of the PU lines for the leg turned the leg back on late
+- Failed: the leg came back on later the further its input sat from the NOR's output, and the wide
+  stack overloaded the PU lines.
+- Fix: the leg's OR as a NAND3 of the cells' stage-1 outputs, in the stage-2 position.
+
+### driver: the cross-domain first stage
+- Failed: with P/N = 1.5 the first stage's pull-down lost at fast_hot (PU at 1.45 V, VDD 1.98 V,
+  PMOS Vsg 0.53 V); with P/N = 0.6 the pulses widened by about 45 ps; a high-Vt PMOS widened them
+  at slow_hot.
+- Fix: 4.0/3.0 with a stronger PU buffer in the impulse former.
+
+### driver: leg NAND stack widths
+- Failed: a NAND3 stack of 2.7 um lost the leg's fifth pulse at tt; a NAND2 of 1.4 um left the
+  OUTN leg off through lobe 3 at slow_hot.
+- Fix: NAND3 at 2.1 um, NAND2 at 1.8 um.
+
+### delay_line: starving made the temperature drift worse on a 1.5 V rail
+- Failed: with standard-Vt switches, any starve depth slowed the line cold (+4.7 %).
+- Cause: standard-Vt switches have little overdrive at 1.5 V and slow cold; the constant-gm current
+  adds to it.
+- Fix: an lvt PMOS on the timed rising edge, which slows hot instead; the starve cancels it.
+
+### delay_line: MIM trim capacitors spread too far over the cap corners
+- Failed: 1 x 1 um MIM units moved +-25 to 30 % at the cap corners; tau at code 4 spread 1.60 times
+  from ss (res/cap high) to ff (res/cap low), so the search would land on codes 0 and 7.
+- Fix: nfet gate capacitors, which shrink at ss and grow at ff with the threshold: a spread of 1.36.
+
+### delay_line: first tap skewed by the trigger detector
+- Failed: the first tap was 7 to 10 % off across the codes (7.3 % at ss, -40 C).
+- Cause: trig_det's T0 edge was unstarved and carried no trim.
+- Fix: trim capacitors on T0 and a VBN-starved T0 pull-down in trig_det (port VBN added).
+
+### delay_line: the fifth tap 10 % short
+- Cause: its dummy was lighter than a next stage's input.
+- Fix: an lvt PMOS gate dummy of a next stage's size on T5.
+
+### gm_bias: the first regulator attempt
+- Failed: a first gm_bias with the rail regulator settled its starve current in 254 ns at tt and
+  326 ns at slow_cold (the 300 ns row failed where the first cut met it), the rail in 350 to 600 ns,
+  and drew 47 uA at tt and 92 uA at fast_hot.
+- Causes: the start-up overshot the core, and the core diode, also the reference, settled slowly;
+  a 64:8 pass-to-sink mirror ratio set a large quiescent current; the old boost timer (a pfet on
+  VBP) fed VDD into the rail once VBP was referenced to the rail; a standard nfet input pair at
+  0.74 V left its tail at 0.08 V; a single W=32 pass against a W=1 diode mirrored only about 11x.
+- Fixes: see the gm_bias section below (second attempt).
