@@ -64,6 +64,10 @@ def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves):
     for name, b in zip(("trim2", "trim1", "trim0"), bits):
         lines += [f"v{name} {name}_s 0 {'{vdd}' if b else '0'}", f"r{name} {name}_s {name} 1k"]
     lines += [
+        # The operating point is the state after power-up (ngspice's transient op): gmin and
+        # source stepping can settle gm_bias's rail comparator at its threshold, a balanced but
+        # unstable point that leaves the rail at about 97 % and RDY low (doc/failures.md).
+        ".option gminsteps=0 srcsteps=0",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",

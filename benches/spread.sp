@@ -17,6 +17,9 @@ vtrim1 t1s 0 0
 rtrim1 t1s trim1 1k
 vtrim0 t0s 0 0
 rtrim0 t0s trim0 1k
+* The operating point is the state after power-up (ngspice's transient op): gmin and source
+* stepping can settle gm_bias's rail comparator at its threshold (doc/failures.md).
+.option gminsteps=0 srcsteps=0
 .save v(antp) v(antn)
 .control
 set num_threads=1
