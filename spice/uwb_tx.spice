@@ -15,6 +15,6 @@ XCT VSS vddt VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.
 xtd TRIG EN RDY T5 T0 vddt VSS VBN trig_det
 xgb EN VBN VBP RDY vddt vddt VDD VSS gm_bias
 xdl T0 VBN VBP EN TRIM2 TRIM1 TRIM0 T1 T2 T3 T4 T5 vddt VSS delay_line
-xif T0 T1 T2 T3 T4 T5 EN RDY PU1 PU2 PU3 PU4 PU5 DNP DNN vddt VSS impulse_former
-xdr PU1 PU2 PU3 PU4 PU5 DNP DNN OUTP OUTN VDD VSS driver
+xif T0 T1 T2 T3 T4 T5 EN RDY PU1 PU2 PU3 PU4 PU5 vddt VSS impulse_former
+xdr PU1 PU2 PU3 PU4 PU5 OUTP OUTN VDD VSS driver
 .ends uwb_tx

@@ -25,12 +25,6 @@ B 5 -92.5 -2.5 -87.5 2.5 {name=PU4 dir=in}
 L 7 -90 20 -70 20 {}
 T {PU5} -65 14 0 0 0.15 0.15 {}
 B 5 -92.5 17.5 -87.5 22.5 {name=PU5 dir=in}
-L 7 -90 40 -70 40 {}
-T {DNP} -65 34 0 0 0.15 0.15 {}
-B 5 -92.5 37.5 -87.5 42.5 {name=DNP dir=in}
-L 7 -90 60 -70 60 {}
-T {DNN} -65 54 0 0 0.15 0.15 {}
-B 5 -92.5 57.5 -87.5 62.5 {name=DNN dir=in}
 L 7 70 -60 90 -60 {}
 T {OUTP} 65 -66 0 1 0.15 0.15 {}
 B 5 87.5 -62.5 92.5 -57.5 {name=OUTP dir=out}

@@ -49,12 +49,6 @@ B 5 87.5 -12.5 92.5 -7.5 {name=PU4 dir=out}
 L 7 70 10 90 10 {}
 T {PU5} 65 4 0 1 0.15 0.15 {}
 B 5 87.5 7.5 92.5 12.5 {name=PU5 dir=out}
-L 7 70 30 90 30 {}
-T {DNP} 65 24 0 1 0.15 0.15 {}
-B 5 87.5 27.5 92.5 32.5 {name=DNP dir=out}
-L 7 70 50 90 50 {}
-T {DNN} 65 44 0 1 0.15 0.15 {}
-B 5 87.5 47.5 92.5 52.5 {name=DNN dir=out}
 L 7 0 -90 0 -110 {}
 T {VDD} 5 -100 0 0 0.15 0.15 {}
 B 5 -2.5 -112.5 2.5 -107.5 {name=VDD dir=inout}

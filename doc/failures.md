@@ -219,3 +219,32 @@ delay-line and impulse-path block runs only); their figures are from those runs,
   VBP) fed VDD into the rail once VBP was referenced to the rail; a standard nfet input pair at
   0.74 V left its tail at 0.08 V; a single W=32 pass against a W=1 diode mirrored only about 11x.
 - Fixes: see the gm_bias section below (second attempt).
+
+### Top level: the timing blocks' 20 pF decoupling was 0.13 pF
+- Failed: an AC check of the rail found about 0.13 pF on vddt where the first cut meant 20 pF; every
+  figure of the first cut was made without the timing blocks' own decoupling.
+- Cause: the MOS capacitor XCT was written with its drain on vddt and its gate on VSS (the kit
+  device's pins are d g s b), so only a drain junction sat on the rail.
+- Fix: gate on the rail, source, drain and body on VSS, 26 x 100 um2 (about 20 pF at 1.5 V).
+
+### gm_bias: the second regulator attempt (failures met on the way)
+- The regulator's gates on the core diode VBNC slowed the core: they moved to a reference branch of
+  their own (VREF).
+- Equal speed-up capacitors across an unequal divider left a 166 ns tail on the rail: the
+  capacitors are now in the resistors' ratio.
+- A W=0.5 reference diode gave +0.9 mV/K on the rail: a W=1 diode at 2.5 uA is flat.
+- A 24-unit tail boost put the tail in triode (rail stalled at 1.46 V at slow_cold): 8 units.
+- A tail boost switched by the rail comparator let the sink fight the pass at fast_hot and 1.62 V
+  (240 uA, rail 1.44 V): a separate charger pfet that ends on the comparator.
+- A 12-unit sink let a start-up overshoot decay in 300 to 600 ns: 24 units.
+- A +4 % bump on VBN at slow_cold when the longer boost ended: the charge-cancel capacitor CCN 2 x 2.
+- The comparator output floated with EN low (4.2 uA in the RLB inverter): MNCO pulls it low.
+
+### Benches: a false operating point with EN high
+- Failed: the delay bench found no falling T0 at tt with the new gm_bias: at the operating point
+  the rail sat at 1.458 V and RDY at 0.71 V, so triggers were refused; a transient from that point
+  moved to 1.502 V and RDY high.
+- Cause: gmin stepping settled the rail comparator at its threshold (its output at 0.88 V), a
+  balanced but unstable DC solution.
+- Fix: the benches that start enabled take their operating point through ngspice's transient op
+  (`.option gminsteps=0 srcsteps=0`), a power-up from zero: rail 1.502 V, RDY high.
