@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {driver: leaf cell of the enamel-burst transmitter, drawn by hand (the schematic is the source); sized at slow_hot (ss, 1.62 V, 85 C) for tau 100 to 135 ps at every corner (second round).} -900 -900 0 0 0.4 0.4 {}
+T {driver: leaf cell of the enamel-burst transmitter, drawn by hand (the schematic is the source); sized at slow_hot (ss, 1.62 V, 85 C) for tau 115 to 135 ps at every corner (block runs; tau 100 ps at ss is short, see doc/failures.md).} -900 -900 0 0 0.4 0.4 {}
 T {Inputs PU1..PU5 come from the timing domain: low at rest, at the timing rail (about 1.5 V) while an impulse is high; VDD is 1.62 to 1.98 V.} -900 -850 0 0 0.25 0.25 {}
 T {Every cell k: five stages S1..S5 (the same count for every cell and for both legs). S1 (ratioed, strong pull-down) takes the 1.5 V input, S2..S4 taper at} -900 -820 0 0 0.25 0.25 {}
 T {fan-out about 2 (edges near 40 ps at slow_hot: a 100 ps impulse survives), S5 is one inverter per unit (6 per cell: real units plus dummy inputs, so every S4 sees the same load and every lobe the same delay).} -900 -790 0 0 0.25 0.25 {}
