@@ -5,8 +5,8 @@ Two command benches: `delay.py` (bench delay, part 1 below, 8 runs) and `delay.p
 drift, part 2, 15 runs), so that a planted fault on the tap delays reruns the shorter one.
 
 Every run is the whole macro with its package (trig_det, gm_bias, delay_line, impulse_former and
-driver, as in the pulse bench), EN high from the operating point, TRIG falling at 1 ns through
-50 ohm with a 0.5 ns edge, 4 ns at 2 ps steps. Thresholds are taken against the die's own VSS
+driver, as in the pulse bench): EN rises at 1 ns, the macro powers up, and TRIG falls 350 ns
+later through 50 ohm with a 0.5 ns edge; steps of at most 2 ps from 0.5 ns before the trigger. Thresholds are taken against the die's own VSS
 (vssm): half the timing rail for the taps and impulses, half the die's VDD for the driver's gates.
 
 1. delay, at the corner (its process, supply and temperature): codes 0..7. Figures tau_c0_ps..tau_c7_ps,
@@ -42,13 +42,16 @@ PUS = [f"v(xdut.pu{k})" for k in range(1, 6)]
 GATES = [f"v(xdut.xdr.pg{k})" for k in range(1, 6)]
 RAILS = ["v(xdut.vddt)", "v(vddm)", "v(vssm)"]
 SAVES = TAPS + PUS + GATES + RAILS
+T_EN = 1.0           # EN rises (0.5 ns edge): the macro powers up its bias and rail
+T_TRIG = T_EN + 350.0  # TRIG falls 350 ns later, past the first pulse's 300 ns
+EN_PWL = mr.pwl([(0.0, 0), (T_EN, 0), (T_EN + 0.5, "{vdd}")])
 DRIFT_CODES = (0, 4, 7)
 DRIFT_POINTS = (("v162", 27.0, 1.62), ("v198", 27.0, 1.98), ("tm40", -40.0, 1.8), ("t85", 85.0, 1.8))
 
 
 def run(header, cells, code, name, folder):
-    body = mr.stimulus(code, trig=mr.trig_pwl([1.0]), en="{vdd}", tstop_ns=4.0, tmax_ps=2,
-                       wave=f"{name}.txt", saves=SAVES)
+    body = mr.stimulus(code, trig=mr.trig_pwl([T_TRIG]), en=EN_PWL, tstop_ns=T_TRIG + 3.0,
+                       tmax_ps=None, wave=f"{name}.txt", saves=SAVES, fine_from_ns=T_TRIG - 0.5)
     mr.run_deck(header + cells + mr.macro_text() + body, name, folder)
     return wave.read_table(folder / f"{name}.txt", SAVES)
 
@@ -58,7 +61,8 @@ def taps(tab):
     t = tab["time"]
     vss = tab["v(vssm)"]
     half = 0.5 * (tab["v(xdut.vddt)"] - vss)
-    falls = [wave.first_crossing(t, tab[n] - vss - half, 0.5 * NS, t[-1], rising=False) for n in TAPS]
+    falls = [wave.first_crossing(t, tab[n] - vss - half, (T_TRIG - 0.5) * NS, t[-1], rising=False)
+             for n in TAPS]
     d = [(falls[k + 1] - falls[k]) * 1e12 for k in range(5)]
     tau = (falls[5] - falls[0]) * 1e12 / 5
     return falls, d, tau

@@ -49,8 +49,14 @@ def trig_pwl(falls_ns, low_ns=20.0, edge_ns=0.5):
     return pwl(pts)
 
 
-def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves):
-    """Bench body: supply through the package, TRIG and EN through 50 ohm, TRIM through 1 kohm."""
+def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves, fine_from_ns=None):
+    """Bench body: supply through the package, TRIG and EN through 50 ohm, TRIM through 1 kohm.
+
+    With tmax_ps the whole transient is limited to that step. With fine_from_ns instead (tmax_ps
+    None), the step is free (at most 1 ns) before that time and at most 2 ps from it to the end:
+    a time-step control source, a 4 ps pulse train on a resistor that touches nothing of the
+    macro, puts a breakpoint every 2 ps there. A power-up before a trigger then costs little.
+    """
     bits = [(code >> 2) & 1, (code >> 1) & 1, code & 1]
     lines = [
         "vsup vsup 0 {vdd}",
@@ -63,15 +69,18 @@ def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves):
     ]
     for name, b in zip(("trim2", "trim1", "trim0"), bits):
         lines += [f"v{name} {name}_s 0 {'{vdd}' if b else '0'}", f"r{name} {name}_s {name} 1k"]
+    if fine_from_ns is not None:
+        if tmax_ps is not None:
+            raise BenchError("give tmax_ps or fine_from_ns, not both")
+        lines += [f"vstp stp 0 pulse(0 1 {fine_from_ns:g}n 2p 2p 0 4p)", "rstp stp 0 1k"]
+        tran = f"tran 1n {tstop_ns:g}n"
+    else:
+        tran = f"tran 1p {tstop_ns:g}n 0 {tmax_ps}p"
     lines += [
-        # The operating point is the state after power-up (ngspice's transient op): gmin and
-        # source stepping can settle gm_bias's rail comparator at its threshold, a balanced but
-        # unstable point that leaves the rail at about 97 % and RDY low (doc/failures.md).
-        ".option gminsteps=0 srcsteps=0",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
-        f"tran 1p {tstop_ns}n 0 {tmax_ps}p",
+        tran,
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",

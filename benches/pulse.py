@@ -2,9 +2,9 @@
 """pulse: the whole transmitter at one corner, after a trim search (command bench).
 
 1. Trim search (design review R2): the deck is $SIGNOFF_HEADER with only its temperature and vdd
-   lines rewritten to 27 C and 1.8 V, so the process, res and cap corner stay the corner's. With
-   EN high from the operating point, TRIG falls at 1 ns and the peak of the spectrum of a 3 ns
-   window is found for a code; a bisection over codes 0..7 finds the first code at or above the
+   lines rewritten to 27 C and 1.8 V, so the process, res and cap corner stay the corner's. EN
+   rises at 1 ns, TRIG falls 350 ns later, and the peak of the spectrum of the 3 ns window after
+   it is found for a code; a bisection over codes 0..7 finds the first code at or above the
    centre, 4.0 GHz, and the nearer of it and the code below is taken (3 to 4 runs).
 2. One run at the corner's own supply and temperature with that code: EN rises at 10 ns, TRIG
    falls at EN + 300, 450 and 600 ns (low 20 ns each), through 50 ohm with 0.5 ns edges.
@@ -31,16 +31,22 @@ def diff(tab):
     return tab["v(antp)"] - tab["v(antn)"]
 
 
+SEARCH_TRIG = 351.0  # the search run: EN rises at 1 ns, TRIG falls 350 ns later
+
+
 def search_run(header27, cells, code, folder):
-    body = mr.stimulus(code, trig=mr.trig_pwl([1.0]), en="{vdd}", tstop_ns=4.0, tmax_ps=2,
-                       wave=f"search_{code}.txt", saves=SAVES)
+    en = mr.pwl([(0.0, 0), (1.0, 0), (1.5, "{vdd}")])
+    body = mr.stimulus(code, trig=mr.trig_pwl([SEARCH_TRIG]), en=en, tstop_ns=SEARCH_TRIG + 3.0,
+                       tmax_ps=None, wave=f"search_{code}.txt", saves=SAVES,
+                       fine_from_ns=SEARCH_TRIG - 0.5)
     mr.run_deck(header27 + cells + mr.macro_text() + body, f"search_{code}", folder)
     tab = wave.read_table(folder / f"search_{code}.txt", ["v(antp)", "v(antn)"])
     t = tab["time"]
-    lobes = wave.lobes(t, diff(tab), 1.0e-9, 4.0e-9)
+    a, b = SEARCH_TRIG * 1e-9, (SEARCH_TRIG + 3.0) * 1e-9
+    lobes = wave.lobes(t, diff(tab), a, b)
     if lobes != 5:
         raise mr.BenchError(f"trim search: code {code} gives {lobes} lobes, not 5")
-    return wave.peak_ghz(t, diff(tab), 1.0e-9, 4.0e-9)
+    return wave.peak_ghz(t, diff(tab), a, b)
 
 
 def bisect_code(measure_peak, centre=CENTRE_GHZ):

@@ -248,3 +248,48 @@ delay-line and impulse-path block runs only); their figures are from those runs,
   balanced but unstable DC solution.
 - Fix: the benches that start enabled take their operating point through ngspice's transient op
   (`.option gminsteps=0 srcsteps=0`), a power-up from zero: rail 1.502 V, RDY high.
+
+### driver: the first five-stage cut at fan-out 2.7 gave 0.34 Vpp at slow_hot
+- Failed: in a block run at slow_hot with tau 115 ps, the unit PMOS gates fell only to 0.17 to
+  0.35 x VDD (0.34 Vpp); upsizing only stages 3 to 5 dropped the swing to 0.055 Vpp.
+- Cause: stage edges of about 50 ps at fan-out 2.7 eat a 105 ps impulse; with stage 2 unchanged
+  its own fan-out grew.
+- Fix: every stage scaled, tapering at fan-out 2 (S1 9/5.6, S2 5/2.1, S3 10/4, S4 19/7.7, S5 6/2.5);
+  unit PMOS 10 um with 5 um non-conducting dummies.
+
+### driver: the leg NAND stacks and the fifth lobe
+- Failed: with a 2.1 um stack the leg stayed off for the whole burst; with 5 to 6.5 um stacks the
+  inner nodes slowed the leg and it never went off (0.35 Vpp); at slow_cold the OUTP leg missed
+  lobe 5 (a5's pull-up also charges the NAND3's inner nodes and came 70 ps late).
+- Fix: a 4.5 um stack, leg stages sized for the leg's lighter load, a5 pull-up 10 um, a4 8 um.
+
+### impulse_former: widths spread over the corners, PU at 1.07 V at slow_cold
+- Failed: the widths spread -38/+17 ps from slow_cold to fast_hot; at slow_cold PU reached only
+  1.07 V.
+- Cause: the NOR's slow series pull-up stack and slow buffer edges on the 1.5 V rail.
+- Fix: NOR pull-ups 8 um, buffers 6/2.6 and 12/4.8.
+
+### impulse_former and delay_line: T0 and T5 dummies counted twice
+- Failed: in the macro the tap skew was 6.3 % at tt and impulse 5 was 160 ps wide against a
+  125 ps tap.
+- Cause: the impulse former gained dummy inputs on T0 and T5 (sized against ideal tap drives),
+  while the delay line still carried its own dummies for the first cut's impulse former.
+- Fix: the delay line keeps only the dummy of its own next stage on T5; the impulse former's
+  dummies stand for its own loads, the T5 one less trig_det's lock-out gates.
+
+### delay_line: the line slowed cold at low codes and hot at ff
+- Failed: drift over -40 to 85 C missed +-4 % at 5 of 18 points (code 0 cold +5.6 to 6.6 %; ff
+  code 4 and 7 hot +5.1 and +7.1 %).
+- Cause: the rising edge (lvt PMOS) is starve-limited and slows cold, the falling edge is
+  switch-limited and slows hot; the starve node is a charge reservoir that the trim capacitors did
+  not have, so low codes were more starve-limited than high ones.
+- Fix: trim capacitors on the starve nodes too (pfet gate caps switched with the output ones),
+  output trim caps 2.4 times larger, MNB 5.5 to 14 um, MNBS 62 to 71, MPAS 160 to 368, MPA 12 to
+  16: 17 of 18 points inside +-4 % in block runs (ss code 7 cold +4.29 %). T0 lost its trim caps
+  (with no switched reservoir in trig_det's driver they made a 14 % tap skew).
+
+### delay_line: the line 6 % slow in the macro
+- Failed: tau at code 4 was 122 ps in the macro's delay bench at tt against 115 ps in block runs.
+- Cause: the new impulse former loads every tap with 15.2 um of gate against 8.1 um.
+- Fix: the timing devices scaled by 1.1 (MPAS 405, MPA 17.6, MNB 15.4, MNBS 78, and trig_det's
+  T0 pull-down with them): 115.8 ps.
