@@ -12,7 +12,7 @@ T {stage only resets the node, so it is small and keeps the gate load of the tim
 T {stage output (T0 carries none: its edge stays a tap's at every code, see below): gate on the node, source and drain on trim line pb(b) = TRIM(b);} -900 -440 0 0 0.25 0.25 {}
 T {pb(b) at VSS (bit 0) lets the channel form (capacitor in), at VDD (bit 1) it cannot (out): a higher code gives a higher f0.} -900 -410 0 0 0.25 0.25 {}
 T {EN low: every inner node is reset to idle (n(k) low, T(k) high) by small switches, starve devices off (VBN low, VBP high in gm_bias).} -900 -380 0 0 0.25 0.25 {}
-T {Sizes from the scratch sizing decks in /work/runs/tim and /work/runs/tim2 (whole macro as load, 1.50 V stand-in rail, tt / ss res,cap high / ff res,cap low).} -900 -350 0 0 0.25 0.25 {}
+T {Sized in block runs with the whole macro as load on a 1.50 V rail at tt, ss (res and cap high) and ff (res and cap low), then scaled in the macro (doc/failures.md).} -900 -350 0 0 0.25 0.25 {}
 C {ipin.sym} -900 -200 0 0 {name=p1 lab=T0}
 C {ipin.sym} -900 -160 0 0 {name=p2 lab=VBN}
 C {ipin.sym} -900 -120 0 0 {name=p3 lab=VBP}
@@ -186,4 +186,4 @@ C {lab_pin.sym} 4820 -170 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4780 -200 0 1 {name=l88 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 4820 -230 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 -200 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {T5 dummy: the gate of a next stage A's lvt PMOS (W=16 L=0.35), the largest load every other tap carries} 4920 -210 0 0 0.18 0.18 {}
+T {T5 dummy: the gate of a next stage A's lvt PMOS (W=17.6 L=0.35), the largest load every other tap carries} 4920 -210 0 0 0.18 0.18 {}

@@ -142,22 +142,22 @@ C {lab_pin.sym} -380 170 0 0 {name=l901 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -420 200 0 1 {name=l902 sig_type=std_logic lab=T0}
 C {lab_pin.sym} -380 230 0 0 {name=l903 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -380 200 0 0 {name=l904 sig_type=std_logic lab=VDD}
-T {dummy tap-gate input on T0 (P half, W=5 as MTP): gate load only, drain and source at VDD; T0 feeds only the NOR of impulse 1, so without it T0's edge was sharper and impulse 1 started early: widths 113.6 (k=5) to 120.3 ps (k=1) at tt, 117.3 to 118.2 with the dummies} -280 190 0 0 0.18 0.18 {}
+T {dummy tap-gate input on T0 (P half, W=9, more than MTP): gate load only, drain and source at VDD; T0 feeds only the NOR of impulse 1, so without it T0's edge was sharper and impulse 1 started early: widths 113.6 (k=5) to 120.3 ps (k=1) at tt, 117.3 to 118.2 with the dummies In the macro W=9 (and MDT0N 1.8): with the real line T0 was still the fast tap (impulse 1 at 141 ps against 121 to 123 for the others, delay bench at tt).} -280 190 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 320 0 0 {name=MDT0N L=0.15 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 290 0 0 {name=l905 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -420 320 0 1 {name=l906 sig_type=std_logic lab=T0}
 C {lab_pin.sym} -380 350 0 0 {name=l907 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 320 0 0 {name=l908 sig_type=std_logic lab=VSS}
-T {dummy tap-gate input on T0, N half (W=1.0 as MTN), drain and source at VSS} -280 310 0 0 0.18 0.18 {}
+T {dummy tap-gate input on T0, N half (W=1.8), drain and source at VSS} -280 310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 440 0 0 {name=MDT5P L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 410 0 0 {name=l909 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -420 440 0 1 {name=l910 sig_type=std_logic lab=T5}
 C {lab_pin.sym} -380 470 0 0 {name=l911 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -380 440 0 0 {name=l912 sig_type=std_logic lab=VDD}
-T {dummy NOR input on T5 (P half, W=8 as MXB): T5 feeds only the tap gate of impulse 5, which ended early without it} -280 430 0 0 0.18 0.18 {}
+T {dummy NOR input on T5 (P half, W=3, less than MXB): T5 feeds only the tap gate of impulse 5, which ended early without it In the macro W=3 (and MDT5N 0.6): T5 also carries trig_det's lock-out gates and the line's next-stage dummy, so a whole NOR input made tap 5 the slow one (d5 126.5 ps against 119 to 121).} -280 430 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 560 0 0 {name=MDT5N L=0.15 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 530 0 0 {name=l913 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -420 560 0 1 {name=l914 sig_type=std_logic lab=T5}
 C {lab_pin.sym} -380 590 0 0 {name=l915 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 560 0 0 {name=l916 sig_type=std_logic lab=VSS}
-T {dummy NOR input on T5, N half (W=1.2 as MXC), drain and source at VSS} -280 550 0 0 0.18 0.18 {}
+T {dummy NOR input on T5, N half (W=0.6), drain and source at VSS} -280 550 0 0 0.18 0.18 {}
