@@ -9,10 +9,10 @@ T {Supply: VDD is the regulated timing rail VDDT (about 1.50 V) from gm_bias; VB
 T {Five taps of two current-starved inverters; T(k) falls tau after T(k-1). In a burst stage A (T(k-1) to n(k)) rises through its PMOS and} -900 -530 0 0 0.25 0.25 {}
 T {stage B (n(k) to T(k)) falls through its NMOS: those two devices and their starve devices are sized for the delay; the other side of each} -900 -500 0 0 0.25 0.25 {}
 T {stage only resets the node, so it is small and keeps the gate load of the timed node low. Trim: graded nfet gate capacitors on every} -900 -470 0 0 0.25 0.25 {}
-T {stage output (T0 carries none: its edge stays a tap's at every code, see below): gate on the node, source and drain on trim line pb(b) = TRIM(b);} -900 -440 0 0 0.25 0.25 {}
+T {stage output and on T0 (T0 then falls at a tap's rate at every code): gate on the node, source and drain on trim line pb(b) = TRIM(b);} -900 -440 0 0 0.25 0.25 {}
 T {pb(b) at VSS (bit 0) lets the channel form (capacitor in), at VDD (bit 1) it cannot (out): a higher code gives a higher f0.} -900 -410 0 0 0.25 0.25 {}
 T {EN low: every inner node is reset to idle (n(k) low, T(k) high) by small switches, starve devices off (VBN low, VBP high in gm_bias).} -900 -380 0 0 0.25 0.25 {}
-T {Sized in block runs with the whole macro as load on a 1.50 V rail at tt, ss (res and cap high) and ff (res and cap low), then scaled in the macro (doc/failures.md).} -900 -350 0 0 0.25 0.25 {}
+T {Sized in block runs with the whole macro as load on a 1.50 V rail at tt, ss (res and cap high) and ff (res and cap low); see doc/failures.md.} -900 -350 0 0 0.25 0.25 {}
 C {ipin.sym} -900 -200 0 0 {name=p1 lab=T0}
 C {ipin.sym} -900 -160 0 0 {name=p2 lab=VBN}
 C {ipin.sym} -900 -120 0 0 {name=p3 lab=VBP}
@@ -51,18 +51,18 @@ C {lab_pin.sym} -20 220 0 1 {name=l14 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 250 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 220 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {EN buffer pull-down, minimum} 120 210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=MTBA[2:0] L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=MTBA[2:0] L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l17 sig_type=std_logic lab=nb2,nb1,nb0}
 C {lab_pin.sym} -20 360 0 1 {name=l18 sig_type=std_logic lab=TRIM2,TRIM1,TRIM0}
 C {lab_pin.sym} 20 330 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 360 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {TRIM input inverters (one a bit), W=2: they also drive line nb(b), the channel terminal of the 5 starve-node capacitors MSB of their bit; W=2 as the pb(b) drivers, to hold the line against the stage B edges} 120 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MTBB[2:0] L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {TRIM input inverters (one a bit), small: static inputs} 120 350 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MTBB[2:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l21 sig_type=std_logic lab=nb2,nb1,nb0}
 C {lab_pin.sym} -20 500 0 1 {name=l22 sig_type=std_logic lab=TRIM2,TRIM1,TRIM0}
 C {lab_pin.sym} 20 530 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {TRIM input inverter pull-downs, W=2: nb(b) is at VSS while bit b is 1 (the MSB capacitors out); same reason} 120 490 0 0 0.18 0.18 {}
+T {TRIM input inverter pull-downs, minimum} 120 490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MTBC[2:0] L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l25 sig_type=std_logic lab=pb2,pb1,pb0}
 C {lab_pin.sym} -20 640 0 1 {name=l26 sig_type=std_logic lab=nb2,nb1,nb0}
@@ -76,18 +76,18 @@ C {lab_pin.sym} 20 810 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 780 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {trim line driver pull-downs, W=2: the line is the capacitors' channel terminal when in (same reason)} 120 770 0 0 0.18 0.18 {}
 T {Stage A of each tap (k = 5..1, left to right in each array): input T(k-1), output n(k), rises in a burst} 1100 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPAS[4:0] L=0.5 W=405 nf=1 mult=1 ad=117.45 as=117.45 pd=810.58 ps=810.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPAS[4:0] L=0.5 W=160 nf=1 mult=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 0 {name=l33 sig_type=std_logic lab=spa5,spa4,spa3,spa2,spa1}
 C {lab_pin.sym} 1180 -200 0 1 {name=l34 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1220 -230 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -200 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {PMOS starve device of the rising edge: 184 units of the reference (pfet W=2 L=0.5 on VBP), L=0.5 as the reference for mirroring and matching. Stage A alone is starve-limited (slow cold: I_u falls cold), stage B switch-limited (slow hot); W 368 (was 160) makes A less starve-limited (its drain junction is a charge reservoir n(k) draws on before the starve current takes over), which with MNB/MNBS balances the two stages at every process: tau within +-4 % over -40..85 C at codes 0, 4, 7 at tt, ss (res/cap high), ff (res/cap low) W=405 in the macro (1.1 x 368). In the macro the line scaled by 1.1 from the block runs for the impulse former's 15.2 um tap load: tau 115.4 ps at code 4 at tt (delay bench).} 1320 -210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -60 0 0 {name=MPA[4:0] L=0.35 W=17.6 nf=1 mult=1 ad=5.104 as=5.104 pd=35.78 ps=35.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS starve device of the rising edge: 80 units of the reference (pfet W=2 L=0.5 on VBP), L=0.5 as the reference for mirroring and matching. Its depth against MPA (W 160 : 12), with MNBS, holds tau within +-3.7 % over -40..85 C at codes 4 and 7 at tt and ss (code 0 cold and ff hot are still over 4 %), and puts tau at 113 ps at code 4 at tt, so the trim lands ss (res/cap high) and ff (res/cap low) on codes 6 and 1} 1320 -210 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -60 0 0 {name=MPA[4:0] L=0.35 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -90 0 0 {name=l37 sig_type=std_logic lab=spa5,spa4,spa3,spa2,spa1}
 C {lab_pin.sym} 1180 -60 0 1 {name=l38 sig_type=std_logic lab=T4,T3,T2,T1,T0}
 C {lab_pin.sym} 1220 -30 0 0 {name=l39 sig_type=std_logic lab=n5,n4,n3,n2,n1}
 C {lab_pin.sym} 1220 -60 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {stage A switch PMOS, low-Vt, W=12 L=0.35 (the kit's shortest lvt pfet): on the 1.5 V rail a standard pfet has little overdrive, slows cold and spreads most over process; the lvt device slows hot instead, which the starve device cancels, and cuts the ss/ff spread. W=16 (was 12): wider speeds the line as much as it loads T(k-1); with the trim capacitors it sets tau near 115 ps at code 4 at tt and centres the trim between ss and ff W=17.6 in the macro (1.1 x 16), with MPAS.} 1320 -70 0 0 0.18 0.18 {}
+T {stage A switch PMOS, low-Vt, W=12 L=0.35 (the kit's shortest lvt pfet): on the 1.5 V rail a standard pfet has little overdrive, slows cold and spreads most over process; the lvt device slows hot instead, which the starve device cancels, and cuts the ss/ff spread. W with the starve widths sets tau near 113 ps at code 4 at tt} 1320 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MNA[4:0] L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 50 0 0 {name=l41 sig_type=std_logic lab=n5,n4,n3,n2,n1}
 C {lab_pin.sym} 1180 80 0 1 {name=l42 sig_type=std_logic lab=T4,T3,T2,T1,T0}
@@ -119,71 +119,76 @@ C {lab_pin.sym} 2380 -60 0 1 {name=l58 sig_type=std_logic lab=n5,n4,n3,n2,n1}
 C {lab_pin.sym} 2420 -30 0 0 {name=l59 sig_type=std_logic lab=T5,T4,T3,T2,T1}
 C {lab_pin.sym} 2420 -60 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {stage B PMOS, small (W=1.68): only returns T(k) high when the line resets; small to keep n(k)'s load low} 2520 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 80 0 0 {name=MNB[4:0] L=0.15 W=15.4 nf=1 mult=1 ad=4.466 as=4.466 pd=31.38 ps=31.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 80 0 0 {name=MNB[4:0] L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 50 0 0 {name=l61 sig_type=std_logic lab=T5,T4,T3,T2,T1}
 C {lab_pin.sym} 2380 80 0 1 {name=l62 sig_type=std_logic lab=n5,n4,n3,n2,n1}
 C {lab_pin.sym} 2420 110 0 0 {name=l63 sig_type=std_logic lab=snb5,snb4,snb3,snb2,snb1}
 C {lab_pin.sym} 2420 80 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {stage B switch NMOS of the falling edge, W=14 (was 5.5; 11.4 left ff code 0 at +4.9 % hot): stage B was switch-limited and slowed +16 % from 27 to 85 C at ff (stage A -4 %), the cause of ff hot being 5..7 % slow; a wider switch leaves more of the edge to the starve device, whose current rises hot. Drives T(k) (next stage A's lvt PMOS gate, the impulse former's NOR and inverter, trim capacitors); with its starve device sets tau and the tap's fall rate W=15.4 in the macro (1.1 x 14), with MPAS.} 2520 70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 220 0 0 {name=MNBS[4:0] L=0.5 W=78 nf=1 mult=1 ad=22.62 as=22.62 pd=156.58 ps=156.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stage B switch NMOS of the falling edge, W=5.5: drives T(k) (next stage A's lvt PMOS gate, the impulse former's NOR and inverter, trim capacitors); with its starve device sets tau and the tap's fall rate} 2520 70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 220 0 0 {name=MNBS[4:0] L=0.5 W=62 nf=1 mult=1 ad=17.98 as=17.98 pd=124.58 ps=124.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 190 0 0 {name=l65 sig_type=std_logic lab=snb5,snb4,snb3,snb2,snb1}
 C {lab_pin.sym} 2380 220 0 1 {name=l66 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2420 250 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 220 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {NMOS starve device of the falling edge: 71 reference units (nfet W=1 L=0.5 on VBN); depth against MNB (71 : 14) chosen with MPAS for a flat tau over temperature (first round: W 84 with MNB 5 slowed ff hot by 11 %; 62 : 5.5 still 5..7 %). Its drain node snb(k) carries the trim capacitors MSB W=78 in the macro (1.1 x 71), with MPAS.} 2520 210 0 0 0.18 0.18 {}
+T {NMOS starve device of the falling edge: 62 reference units (nfet W=1 L=0.5 on VBN); depth against MNB (62 : 5.5) chosen with MPAS for a flat tau over temperature; a shallower one (W 84 with MNB 5) slowed ff hot by 11 %} 2520 210 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 360 0 0 {name=MRB[4:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 390 0 0 {name=l69 sig_type=std_logic lab=T5,T4,T3,T2,T1}
 C {lab_pin.sym} 2380 360 0 1 {name=l70 sig_type=std_logic lab=enp}
 C {lab_pin.sym} 2420 330 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 360 0 0 {name=l72 sig_type=std_logic lab=VDD}
 T {EN reset, minimum size: holds T(k) high (idle) while EN is low} 2520 350 0 0 0.18 0.18 {}
-T {Trim capacitors on the 10 timed nodes (T5, n5, ..., T1, n1), graded (bit 0 1.06 halves of bit 1, bit 2 4.13 bit-0 units), and on each} 3500 -320 0 0 0.25 0.25 {}
-T {stage B starve node snb(k) (MSB, 4x, switched with the same bit), so the starve share of the edge, and with it the temperature drift, does not move with the code} 3500 -290 0 0 0.25 0.25 {}
-T {T0 carries no trim capacitor (first cut: 11 nodes): trig_det's T0 pull-down has no switched starve-node reservoir, so with them T0 fell twice as slow at code 0 (tap skew 14 %, scratch); without them T0's fall (about 67 ps, 1.2 to 0.3 V, tt) is near a tap's (68..85 ps) at every code} 3500 -260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -200 0 0 {name=MC0[9:0] L=1 W=1.14 nf=1 mult=1 ad=0.3306 as=0.3306 pd=2.86 ps=2.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Trim capacitors on the 11 timed nodes (T5, n5, ..., T1, n1, T0), graded: a bit-0 unit is 7.5 % above half of bit 1, bit 2 15 % above four} 3500 -320 0 0 0.25 0.25 {}
+T {units, so the steps stay inside 5..8 % at every code (binary steps taper from 7.4 % at code 7 to 5.5 % at code 0)} 3500 -290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -200 0 0 {name=MC0[10:0] L=1 W=0.45 nf=1 mult=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -230 0 0 {name=l73 sig_type=std_logic lab=pb0}
-C {lab_pin.sym} 3580 -200 0 1 {name=l74 sig_type=std_logic lab=T5,n5,T4,n4,T3,n3,T2,n2,T1,n1}
+C {lab_pin.sym} 3580 -200 0 1 {name=l74 sig_type=std_logic lab=T5,n5,T4,n4,T3,n3,T2,n2,T1,n1,T0}
 C {lab_pin.sym} 3620 -170 0 0 {name=l75 sig_type=std_logic lab=pb0}
 C {lab_pin.sym} 3620 -200 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {bit 0 capacitor, W=1.14 L=1 (about 9 fF in inversion; 2.5x the first cut's, because the MSB capacitors take part of each step back; 1.03 gave a 4.6 % step at code 0 at tt, so bit 0 is now 1.06 halves of bit 1). A gate capacitor, not a MIM: it shrinks at ss and grows at ff with Vt, which narrows the ss/ff spread the trim must cover (MIM 1.60, this 1.38); on the regulated rail it does not see the supply} 3720 -210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -60 0 0 {name=MC1[9:0] L=1 W=2.16 nf=1 mult=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit 0 capacitor, W=0.45 L=1 (about 3.5 fF in inversion): one step is 7.2 % at code 7, 5.2 % at code 0 (tt, ss, ff alike). A gate capacitor, not a MIM: it shrinks at ss and grows at ff with Vt, which narrows the ss/ff spread the trim must cover (MIM 1.60, this 1.38); on the regulated rail it does not see the supply} 3720 -210 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -60 0 0 {name=MC1[10:0] L=1 W=0.94 nf=1 mult=1 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -90 0 0 {name=l77 sig_type=std_logic lab=pb1}
-C {lab_pin.sym} 3580 -60 0 1 {name=l78 sig_type=std_logic lab=T5,n5,T4,n4,T3,n3,T2,n2,T1,n1}
+C {lab_pin.sym} 3580 -60 0 1 {name=l78 sig_type=std_logic lab=T5,n5,T4,n4,T3,n3,T2,n2,T1,n1,T0}
 C {lab_pin.sym} 3620 -30 0 0 {name=l79 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} 3620 -60 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {bit 1 capacitor, W=2.16 L=1: 2.1 bit-0 units (graded)} 3720 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 80 0 0 {name=MC2[9:0] L=1 W=4.46 nf=1 mult=1 ad=1.2934 as=1.2934 pd=9.5 ps=9.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit 1 capacitor, W=0.94 L=1: 2.1 bit-0 units (graded)} 3720 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 80 0 0 {name=MC2[10:0] L=1 W=1.94 nf=1 mult=1 ad=0.5626 as=0.5626 pd=4.46 ps=4.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 50 0 0 {name=l81 sig_type=std_logic lab=pb2}
-C {lab_pin.sym} 3580 80 0 1 {name=l82 sig_type=std_logic lab=T5,n5,T4,n4,T3,n3,T2,n2,T1,n1}
+C {lab_pin.sym} 3580 80 0 1 {name=l82 sig_type=std_logic lab=T5,n5,T4,n4,T3,n3,T2,n2,T1,n1,T0}
 C {lab_pin.sym} 3620 110 0 0 {name=l83 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} 3620 80 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {bit 2 capacitor, W=4.46 L=1: 4.3 bit-0 units (graded)} 3720 70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 360 0 0 {name=MSB0[4:0] L=1 W=4.56 nf=1 mult=1 ad=1.3224 as=1.3224 pd=9.7 ps=9.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 330 0 0 {name=l107 sig_type=std_logic lab=nb0}
-C {lab_pin.sym} 3580 360 0 1 {name=l108 sig_type=std_logic lab=snb5,snb4,snb3,snb2,snb1}
-C {lab_pin.sym} 3620 390 0 0 {name=l109 sig_type=std_logic lab=nb0}
-C {lab_pin.sym} 3620 360 0 0 {name=l110 sig_type=std_logic lab=VDD}
-T {bit 0 starve-node capacitor on snb(k), pfet W=4.56 L=1 (4x MC0): channel on nb0 = not TRIM0, so it is in (inverted, gate near VSS, channel at VDD) exactly when MC0 is in. The snb node is a charge reservoir the falling T(k) dumps into before MNBS takes over; scaling it with the trim load keeps the starved share of the edge the same at every code. Without it code 0 was 5.6..6.6 % slow at -40 C (more load, more starve-limited) while code 7 was switch-limited (slow hot). 4x from the scratch sweep (2x: tt code 0 cold +1.6 %, ss +3.7 %; 4x with the wider MNB/MPAS: all 18 places inside +-4 %). A pfet because snb sits near VSS: an nfet could not invert there} 3720 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 500 0 0 {name=MSB1[4:0] L=1 W=8.64 nf=1 mult=1 ad=2.5056 as=2.5056 pd=17.86 ps=17.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 470 0 0 {name=l111 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 3580 500 0 1 {name=l112 sig_type=std_logic lab=snb5,snb4,snb3,snb2,snb1}
-C {lab_pin.sym} 3620 530 0 0 {name=l113 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 3620 500 0 0 {name=l114 sig_type=std_logic lab=VDD}
-T {bit 1 starve-node capacitor, W=8.64 L=1: 4x MC1, in with MC1 (same reason)} 3720 490 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 640 0 0 {name=MSB2[4:0] L=1 W=17.84 nf=1 mult=1 ad=5.1736 as=5.1736 pd=36.26 ps=36.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 610 0 0 {name=l115 sig_type=std_logic lab=nb2}
-C {lab_pin.sym} 3580 640 0 1 {name=l116 sig_type=std_logic lab=snb5,snb4,snb3,snb2,snb1}
-C {lab_pin.sym} 3620 670 0 0 {name=l117 sig_type=std_logic lab=nb2}
-C {lab_pin.sym} 3620 640 0 0 {name=l118 sig_type=std_logic lab=VDD}
-T {bit 2 starve-node capacitor, W=17.84 L=1: 4x MC2, in with MC2 (same reason)} 3720 630 0 0 0.18 0.18 {}
+T {bit 2 capacitor, W=1.94 L=1: 4.3 bit-0 units (graded)} 3720 70 0 0 0.18 0.18 {}
 C {capa.sym} 3600 220 0 0 {name=CW[9:0] m=1 value=2f}
 C {lab_pin.sym} 3600 190 0 0 {name=l85 sig_type=std_logic lab=T5,n5,T4,n4,T3,n3,T2,n2,T1,n1}
 C {lab_pin.sym} 3600 250 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {estimated wire load of each stage output until drawn} 3720 210 0 0 0.18 0.18 {}
 T {Dummies: T5 has no next stage A and no NOR input; T0 has no impulse-former tap inverter. They load but cannot conduct.} 4700 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -200 0 0 {name=MD5L L=0.35 W=17.6 nf=1 mult=1 ad=5.104 as=5.104 pd=35.78 ps=35.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -200 0 0 {name=MD5L L=0.35 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4820 -170 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4780 -200 0 1 {name=l88 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 4820 -230 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 -200 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {T5 dummy: the gate of a next stage A's lvt PMOS (W=17.6 L=0.35), the largest load every other tap carries} 4920 -210 0 0 0.18 0.18 {}
+T {T5 dummy: the gate of a next stage A's lvt PMOS (W=12 L=0.35), the largest load every other tap carries} 4920 -210 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -60 0 0 {name=MD5P L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 -30 0 0 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4780 -60 0 1 {name=l92 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 4820 -90 0 0 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 -60 0 0 {name=l94 sig_type=std_logic lab=VDD}
+T {T5 dummy: the NOR PMOS input (3.3 um) less trig_det's lock-out gates on T5; with MD5N sized on the tap skew (d5 within 1.5 % of tau)} 4920 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 80 0 0 {name=MD5N L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 50 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4780 80 0 1 {name=l96 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 4820 110 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 80 0 0 {name=l98 sig_type=std_logic lab=VSS}
+T {T5 dummy: the NOR NMOS and stage A NMOS inputs less trig_det's lock-out gates, minimum} 4920 70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 220 0 0 {name=MD0P L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 250 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4780 220 0 1 {name=l100 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 4820 190 0 0 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 220 0 0 {name=l102 sig_type=std_logic lab=VDD}
+T {T0 dummy: the impulse former's tap inverter PMOS (W=2), which T1..T5 carry and T0 does not} 4920 210 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 360 0 0 {name=MD0N L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 330 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4780 360 0 1 {name=l104 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 4820 390 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 360 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {T0 dummy: the impulse former's tap inverter NMOS (W=1) on T0} 4920 350 0 0 0.18 0.18 {}

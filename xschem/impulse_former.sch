@@ -9,7 +9,7 @@ T {Runs on the timing rail VDD = VDDT (about 1.5 V, 1.45 to 1.55 V). imp_k = NOR
 T {high from the fall of T(k-1) to the fall of T(k). PU_k = imp_k through two inverters: active high, LOW at rest and while ok is low,} -900 -680 0 0 0.25 0.25 {}
 T {at the rail (about 1.5 V) while high. The leg signals are no longer made here: the driver takes its leg pull-down path from its own PU stages.} -900 -650 0 0 0.25 0.25 {}
 T {ok gates the tap gate (NAND2) instead of a third NOR input: a two-high PMOS stack starts the impulse at 1.5 V (three in series were too slow).} -900 -620 0 0 0.25 0.25 {}
-T {Arrays [4:0] are the five impulses k = 5..1 (element 4 is k = 5). Every tap T0..T5 sees one NOR input (8 P, 1.2 N) and one tap gate input (5 P, 1.0 N), T0 and T5 through dummies: 15.2 um of gate, up from 8.1.} -900 -590 0 0 0.25 0.25 {}
+T {Arrays [4:0] are the five impulses k = 5..1 (element 4 is k = 5). Every tap T1..T4 sees one NOR input (8 P, 1.2 N) and one tap gate input (5 P, 1.0 N): 15.2 um of gate. T0 (NOR input only) and T5 (tap gate only) are evened out by the delay line's own dummies; dummies here as well counted them twice (tap skew 5.2 to 6.3 % at tt in the macro).} -900 -590 0 0 0.25 0.25 {}
 C {ipin.sym} -900 -500 0 0 {name=p1 lab=T0}
 C {ipin.sym} -900 -470 0 0 {name=p2 lab=T1}
 C {ipin.sym} -900 -440 0 0 {name=p3 lab=T2}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 880 220 0 1 {name=l50 sig_type=std_logic lab=T4,T3,T2,T1,T0}
 C {lab_pin.sym} 920 250 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 220 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {NOR2 pull-down on T(k-1): holds the impulse off at rest (W=1.2, the present tap load)} 1020 210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=MXD[4:0] L=0.15 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=MXD[4:0] L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 310 0 0 {name=l53 sig_type=std_logic lab=i5,i4,i3,i2,i1}
 C {lab_pin.sym} 880 340 0 1 {name=l54 sig_type=std_logic lab=t5b,t4b,t3b,t2b,t1b}
 C {lab_pin.sym} 920 370 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 340 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {NOR2 pull-down on tkb, W=7.5: ends the impulse; sized against the stronger start (MXA, MXB at 8) so the width is tau at tt (116 to 117 ps at tau 115, 98 to 99 at 100, 139 to 140 at 135; 2.4 gave 139 ps at tau 115)} 1020 330 0 0 0.18 0.18 {}
+T {NOR2 pull-down on tkb, W=10: ends the impulse; sized against the stronger start (MXA, MXB at 8) so the width is tau at tt (2.4 gave 139 ps, 6 gave 117 to 123 ps at tau 115) W=10 in the macro: with the real line the impulses were 10 to 15 ps wider than the tap delay at W=7 (132 to 137 ps at tau 122, delay bench at tt); at W=10 120 to 131 ps.} 1020 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 460 0 0 {name=MJP[4:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l57 sig_type=std_logic lab=j5,j4,j3,j2,j1}
 C {lab_pin.sym} 880 460 0 1 {name=l58 sig_type=std_logic lab=i5,i4,i3,i2,i1}
@@ -137,27 +137,3 @@ C {capa.sym} 900 960 0 0 {name=CXW[4:0] m=1 value=5f}
 C {lab_pin.sym} 900 930 0 0 {name=l73 sig_type=std_logic lab=PU5,PU4,PU3,PU2,PU1}
 C {lab_pin.sym} 900 990 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {estimated wire load of each impulse line to the driver} 1020 950 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 200 0 0 {name=MDT0P L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -380 170 0 0 {name=l901 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -420 200 0 1 {name=l902 sig_type=std_logic lab=T0}
-C {lab_pin.sym} -380 230 0 0 {name=l903 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -380 200 0 0 {name=l904 sig_type=std_logic lab=VDD}
-T {dummy tap-gate input on T0 (P half, W=9, more than MTP): gate load only, drain and source at VDD; T0 feeds only the NOR of impulse 1, so without it T0's edge was sharper and impulse 1 started early: widths 113.6 (k=5) to 120.3 ps (k=1) at tt, 117.3 to 118.2 with the dummies In the macro W=9 (and MDT0N 1.8): with the real line T0 was still the fast tap (impulse 1 at 141 ps against 121 to 123 for the others, delay bench at tt).} -280 190 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 320 0 0 {name=MDT0N L=0.15 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -380 290 0 0 {name=l905 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -420 320 0 1 {name=l906 sig_type=std_logic lab=T0}
-C {lab_pin.sym} -380 350 0 0 {name=l907 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -380 320 0 0 {name=l908 sig_type=std_logic lab=VSS}
-T {dummy tap-gate input on T0, N half (W=1.8), drain and source at VSS} -280 310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 440 0 0 {name=MDT5P L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -380 410 0 0 {name=l909 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -420 440 0 1 {name=l910 sig_type=std_logic lab=T5}
-C {lab_pin.sym} -380 470 0 0 {name=l911 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -380 440 0 0 {name=l912 sig_type=std_logic lab=VDD}
-T {dummy NOR input on T5 (P half, W=3, less than MXB): T5 feeds only the tap gate of impulse 5, which ended early without it In the macro W=3 (and MDT5N 0.6): T5 also carries trig_det's lock-out gates and the line's next-stage dummy, so a whole NOR input made tap 5 the slow one (d5 126.5 ps against 119 to 121).} -280 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 560 0 0 {name=MDT5N L=0.15 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -380 530 0 0 {name=l913 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -420 560 0 1 {name=l914 sig_type=std_logic lab=T5}
-C {lab_pin.sym} -380 590 0 0 {name=l915 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -380 560 0 0 {name=l916 sig_type=std_logic lab=VSS}
-T {dummy NOR input on T5, N half (W=0.6), drain and source at VSS} -280 550 0 0 0.18 0.18 {}

@@ -352,18 +352,18 @@ C {lab_pin.sym} 3580 640 0 1 {name=l218 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 3620 610 0 0 {name=l219 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 640 0 0 {name=l220 sig_type=std_logic lab=VDD}
 T {output pull-up W=2: T0's rising (reset) edge, not timed} 3720 630 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=M56 L=0.15 W=15.4 nf=1 mult=1 ad=4.466 as=4.466 pd=31.38 ps=31.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=M56 L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 750 0 0 {name=l221 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 3580 780 0 1 {name=l222 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 3620 810 0 0 {name=l223 sig_type=std_logic lab=ts0}
 C {lab_pin.sym} 3620 780 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {output pull-down W=15.4 L=0.15 on a starve device: the same pair as a delay-line tap's falling edge (delay_line MNB, MNBS), because T0 carries a tap's load (less the trim capacitors, which delay_line keeps off T0 since this pull-down has no switched starve-node reservoir) and so falls near a tap's rate at every code, process and temperature; W 14 : 71 as MNB : MNBS (an unstarved W=2 pull-down stayed fast cold while the starved taps slowed: tap skew 7.3 % at ss, -40 C) W=15.4 and its starve device 78 in the macro, as the line's MNB and MNBS.} 3720 770 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 780 0 0 {name=M56S L=0.5 W=78 nf=1 mult=1 ad=22.62 as=22.62 pd=156.58 ps=156.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output pull-down W=5.5 L=0.15 on a starve device: the same pair as a delay-line tap's falling edge (delay_line MNB, MNBS), because T0 carries a tap's load (the line's trim capacitors included) and so falls at a tap's rate at every code, process and temperature (an unstarved W=2 pull-down stayed fast cold while the starved taps slowed: tap skew 7.3 % at ss, -40 C)} 3720 770 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 780 0 0 {name=M56S L=0.5 W=62 nf=1 mult=1 ad=17.98 as=17.98 pd=124.58 ps=124.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 750 0 0 {name=l227 sig_type=std_logic lab=ts0}
 C {lab_pin.sym} 4780 780 0 1 {name=l228 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 4820 810 0 0 {name=l229 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 780 0 0 {name=l230 sig_type=std_logic lab=VSS}
-T {starve device of T0's falling edge, 78 reference units on VBN (nfet W=1 L=0.5), as delay_line MNBS} 4920 770 0 0 0.18 0.18 {}
+T {starve device of T0's falling edge, 62 reference units on VBN (nfet W=1 L=0.5), as delay_line MNBS} 4920 770 0 0 0.18 0.18 {}
 C {capa.sym} 3600 920 0 0 {name=C1_wire m=1 value=3f}
 C {lab_pin.sym} 3600 890 0 0 {name=l225 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 3600 950 0 0 {name=l226 sig_type=std_logic lab=VSS}

@@ -288,8 +288,25 @@ delay-line and impulse-path block runs only); their figures are from those runs,
   16: 17 of 18 points inside +-4 % in block runs (ss code 7 cold +4.29 %). T0 lost its trim caps
   (with no switched reservoir in trig_det's driver they made a 14 % tap skew).
 
+### delay_line: the flat-temperature cut failed in the macro at slow_cold (not taken)
+- Failed: with the cut above (scaled by 1.1 in the macro, T0/T5 dummies in the impulse former) the
+  pulse bench at slow_cold gave 0.69 Vpp on the first burst and 0.33 Vpp with six lobes on the
+  second and third; the steps at slow_cold ran from 2.5 to 8.6 % and the tap skew reached 9.8 %.
+- Cause, as far as seen: after each burst the timing rail drooped 70 mV at slow_cold (the larger
+  timing devices and trim capacitors draw more of the rail's charge than the regulator was sized
+  for) and RDY fell for about 60 ns, so the next burst's impulses were cut.
+- Fix: not made in time; the first cut of the line on the rail is kept (it meets swing, lobes and
+  peak at the five corners in the macro), and the temperature drift stays open.
+
 ### delay_line: the line 6 % slow in the macro
-- Failed: tau at code 4 was 122 ps in the macro's delay bench at tt against 115 ps in block runs.
-- Cause: the new impulse former loads every tap with 15.2 um of gate against 8.1 um.
-- Fix: the timing devices scaled by 1.1 (MPAS 405, MPA 17.6, MNB 15.4, MNBS 78, and trig_det's
-  T0 pull-down with them): 115.8 ps.
+- Failed: tau at code 4 is 122 ps in the macro's delay bench at tt against 115 ps in block runs, so
+  the trim search lands one code higher (code 5 at tt, 7 at ss).
+- Cause: the impulse former loads every tap with 15.2 um of gate against 8.1 um.
+- Fix: scaling the timing devices by 1.1 gave 115.8 ps on the flat-temperature cut (above), which
+  was not taken; on the kept cut it is not done (open: trim_code_high at ss).
+
+### impulse_former: impulses 10 to 15 ps wider than the tap delay in the macro
+- Failed: 132 to 137 ps at tau 122 ps (delay bench at tt), with the legs' PMOS on together for
+  11.5 ps.
+- Cause: the NOR's end-of-impulse pull-down (MXD) had been sized against ideal tap drives.
+- Fix: MXD 7 to 10 um: 120 to 131 ps, the overlap under 10 ps at tt.
