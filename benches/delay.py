@@ -6,7 +6,8 @@ drift, part 2, 15 runs), so that a planted fault on the tap delays reruns the sh
 
 Every run is the whole macro with its package (trig_det, gm_bias, delay_line, impulse_former and
 driver, as in the pulse bench): EN rises at 1 ns, the macro powers up, and TRIG falls 350 ns
-later through 50 ohm with a 0.5 ns edge; steps of at most 2 ps from 0.5 ns before the trigger. Thresholds are taken against the die's own VSS
+later through 50 ohm with a 0.5 ns edge; 5 ns after it at steps of at most 2 ps (from 0.5 ns
+before the trigger). Thresholds are taken against the die's own VSS
 (vssm): half the timing rail for the taps and impulses, half the die's VDD for the driver's gates.
 
 1. delay, at the corner (its process, supply and temperature): codes 0..7. Figures tau_c0_ps..tau_c7_ps,
@@ -50,7 +51,7 @@ DRIFT_POINTS = (("v162", 27.0, 1.62), ("v198", 27.0, 1.98), ("tm40", -40.0, 1.8)
 
 
 def run(header, cells, code, name, folder):
-    body = mr.stimulus(code, trig=mr.trig_pwl([T_TRIG]), en=EN_PWL, tstop_ns=T_TRIG + 3.0,
+    body = mr.stimulus(code, trig=mr.trig_pwl([T_TRIG]), en=EN_PWL, tstop_ns=T_TRIG + 5.0,
                        tmax_ps=None, wave=f"{name}.txt", saves=SAVES, fine_from_ns=T_TRIG - 0.5)
     mr.run_deck(header + cells + mr.macro_text() + body, name, folder)
     return wave.read_table(folder / f"{name}.txt", SAVES)

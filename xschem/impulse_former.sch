@@ -103,12 +103,12 @@ C {lab_pin.sym} 880 220 0 1 {name=l50 sig_type=std_logic lab=T4,T3,T2,T1,T0}
 C {lab_pin.sym} 920 250 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 220 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {NOR2 pull-down on T(k-1): holds the impulse off at rest (W=1.2, the present tap load)} 1020 210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=MXD[4:0] L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=MXD[4:0] L=0.15 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 310 0 0 {name=l53 sig_type=std_logic lab=i5,i4,i3,i2,i1}
 C {lab_pin.sym} 880 340 0 1 {name=l54 sig_type=std_logic lab=t5b,t4b,t3b,t2b,t1b}
 C {lab_pin.sym} 920 370 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 340 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {NOR2 pull-down on tkb, W=10: ends the impulse; sized against the stronger start (MXA, MXB at 8) so the width is tau at tt (2.4 gave 139 ps, 6 gave 117 to 123 ps at tau 115) W=10 in the macro: with the real line the impulses were 10 to 15 ps wider than the tap delay at W=7 (132 to 137 ps at tau 122, delay bench at tt); at W=10 120 to 131 ps.} 1020 330 0 0 0.18 0.18 {}
+T {NOR2 pull-down on tkb, W=7: ends the impulse; sized against the stronger start (MXA, MXB at 8) so the width is tau at tt (2.4 gave 139 ps, 6 gave 117 to 123 ps at tau 115) In the macro the impulses are 10 to 15 ps wider than the tap delay (132 to 137 ps at tau 122, delay bench at tt); W=10 narrowed them to 120 to 131 ps but the slow_cold burst then fell to 0.45 Vpp with four lobes (whole signoff run), so W=7 stays.} 1020 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 460 0 0 {name=MJP[4:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l57 sig_type=std_logic lab=j5,j4,j3,j2,j1}
 C {lab_pin.sym} 880 460 0 1 {name=l58 sig_type=std_logic lab=i5,i4,i3,i2,i1}

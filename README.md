@@ -8,24 +8,29 @@ by the size of its H-bridge cell, build the envelope (the multicycle pulse forme
 xschem leaf cells of SKY130 1.8 V transistors and kit passives under a hand-written SPICE top level;
 there is no logic block.
 
-State: first cut. The whole transmitter works at the typical corner on the schematic; corners,
-mismatch, the real-number model and the driver's layout are open and listed in `signoff/pending`.
+State: second cut (the corners). The timing blocks now run from a rail that gm_bias regulates,
+and the impulse path was rebuilt for the slow and fast corners; the whole transmitter makes its
+five-lobe burst at the five corners on the schematic. What is not met yet (the mismatch spread,
+the drift and trim rows, idle current at the fast corner, and the model, layout and datasheet)
+stands in `signoff/pending` with its figures; the results below name the run that made them.
 
 ## Block diagram
 
 ```
- TRIG --50R--> [trig_det] --T0--> [delay_line: 5 taps of tau, cap trim] --T1..T5----------+
- EN ---+-----> [trig_det] <--T5, RDY       ^ VBN, VBP          ^ TRIM[2:0]              |
-       +-----> [gm_bias] --VBN, VBP, RDY---+                                            |
-               T0..T5, EN, RDY --> [impulse_former] --PU1..PU5, DNP, DNN--> [driver: predrivers,
-                                                         5-cell H-bridge, 100 pF decoupling] --OUTP, OUTN
- timing blocks (trig_det, gm_bias, delay_line, impulse_former) on vddt: VDD through a kit
- resistor (about 30 ohm) with 20 pF of their own decoupling; the driver on VDD.
+ TRIG --50R--> [trig_det] --T0--> [delay_line: 5 taps of tau, cap trim] --T1..T5-----------+
+ EN ---+-----> [trig_det] <--T5, RDY, VBN  ^ VBN, VBP          ^ TRIM[2:0]                |
+       +-----> [gm_bias: constant-gm bias, rail regulator] --VBN, VBP, RDY, VDDT           |
+               T0..T5, EN, RDY --> [impulse_former] --PU1..PU5--> [driver: five-stage predrivers,
+                                                      leg logic, 5-cell H-bridge, 100 pF decoupling] --OUTP, OUTN
+ timing blocks (trig_det, delay_line, impulse_former) on VDDT, about 1.50 V, regulated inside
+ gm_bias from VDD, with 20 pF of their own decoupling; gm_bias and the driver on VDD.
 ```
 
 One burst per falling TRIG edge: T0 falls, then T1..T5 fall one tap delay apart. Impulse k is
-NOR(T(k-1), not T(k), not ok), ok = EN and RDY; odd impulses pull OUTP up, even ones OUTN, while
-the other leg's pull-downs hold it at VSS. At rest both legs of every cell sit at VSS.
+NOR(T(k-1), NAND(T(k), ok)), ok = EN and RDY; PU1..PU5 cross from the 1.5 V rail to the driver.
+Odd impulses pull OUTP up, even ones OUTN; the driver turns a leg's pull-downs off while any of
+its cells pulls it up (an OR of the cells' own first stages, through the same stages as the PU
+path). At rest, and with EN low, every PU line is low and both legs of every cell sit at VSS.
 
 ## Ports
 
@@ -37,42 +42,7 @@ the other leg's pull-downs hold it at VSS. At rest both legs of every cell sit a
 | TRIM2..TRIM0 | in | static delay trim; code 4 (100) is the untrimmed default; a higher code gives a higher f0 |
 | OUTP, OUTN | out | differential bridge outputs to the pads |
 
-## Results (schematic, typical corner)
-
-Every figure below is from the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), from the
-whole `signoff run signoff/uwb_tx.toml` made on 2026-12-22 (its tt runs of each bench); `signoff sim
-signoff/uwb_tx.toml pulse --corner tt` (`make sim`) printed the same pulse figures the same day. The
-limits are the specification's; the project rows are the project's own.
-
-| figure | value | limit | bench |
-|---|---|---|---|
-| swing, Vpp at the antenna | 1.80 V | >= 0.8 V (extracted) | pulse |
-| spectral peak | 3.96 GHz at trim code 3 | 3.4 to 4.6 GHz | pulse |
-| trim search | code 3, 3.97 GHz at 27 C and 1.8 V, 3 runs | at 27 C and 1.8 V | pulse |
-| energy per pulse | 11.5 pJ | <= 20 pJ (stretch 12) | pulse |
-| idle current, enabled | 28.3 uA | <= 50 uA | pulse |
-| first pulse at EN + 300 ns over settled | 0.996 | >= 0.9 | pulse |
-| ringing from 2 ns after the envelope peak | below 0.0001 % | < 10 % | pulse |
-| lobes | 5 | 5 | pulse |
-| -10 dB band | 2.57 to 5.39 GHz | stretch: inside 3.1 to 10.6 GHz (missed, as the architecture predicts) | pulse |
-| internal rail minimum in a burst | 1.757 V | (budget: dip <= 60 mV) | pulse |
-| tap delay at code 4, tap skew | 112.9 ps, 1.5 % | project row <= 4 % | delay |
-| spectral peak spread before trim, 30 fixed seeds | sigma/mean 1.32 % | <= 1.667 % | spread |
-| starve current settled (2 %) after EN | 87 ns | <= 300 ns (budget 150) | startup |
-| starve current after a 100 us supply ramp over after an EN step | 1.000 | 0.95 to 1.05 | startup |
-| enable edges and early triggers | every mode row met | project rows | modes |
-
-At the other four corners the macro is not yet right: at ss (slow_cold, slow_hot) the bursts are
-about 0.08 Vpp, and at fast_hot the pulse bench stops on a malformed burst; `signoff/pending` gives
-every open row with its figures.
-
-![third burst at tt and its spectrum](docs/img/pulse_tt.png)
-
-The plot is made by `make plots` (tools/plot_pulse.py) from the waveform of a `signoff sim
-signoff/uwb_tx.toml pulse --corner tt` run of this design (2026-12-22).
-
-The whole `signoff run` (every corner, mismatch) and its open rows: `signoff/pending`, and
-docs/ci_time.md for the runs and seconds of each bench.
+@RESULTS@
 
 ## Required tools
 
@@ -84,21 +54,24 @@ docs/ci_time.md for the runs and seconds of each bench.
 ## Commands
 
     make sim     the whole transmitter at typical, printing its figures (signoff sim ... pulse --corner tt)
-    make test    pytest, the schematic checks, `signoff run` on each configuration in signoff/, then
-                 the pending list
+    make test    pytest, then `signoff run` on each configuration in signoff/, then the pending list
 
-Other targets: `make netlist` (leaf netlists from the schematics), `make schematics` (regenerate the
-generated schematics), `make trim-sweep` (the delay bench over the 8 codes at three corners),
-`make break-measure` (break each measurement on a copy; the tests must fail), `make plots`
-(the README's plot; needs matplotlib).
+Other targets: `make netlist` (leaf netlists from the schematics), `make trim-sweep` (tau at the 8
+codes at three processes, 1.8 V and 27 C: doc/trim_sweep.md), `make crossings` (the benches at the
+crossings outside CI: doc/crossings.md), `make break-measure` (break each measurement on a copy;
+the tests must fail: doc/measurements.md), `make plots` (the README's plot; needs matplotlib).
 
 ## Where things are
 
-- `xschem/`: the five leaf cells. trig_det is drawn as a schematic; delay_line, gm_bias,
-  impulse_former and driver are generated by `tools/cells/*.py` (each device with the reason for its
-  size) and placed by `tools/spice2sch.py`.
+- `xschem/`: the five leaf cells, each an xschem schematic edited as the cell's source, with the
+  reason for each size beside its device (instance arrays for repeated units).
 - `spice/uwb_tx.spice`: the hand-written top level.
-- `benches/`: pulse, spread, startup, delay and modes, and the package (pads, bonds, antenna).
+- `benches/`: pulse, spread, startup, rail, delay and drift (benches/delay.py), modes, and the
+  package (pads, bonds, antenna).
 - `measure/`: the measurements (Python, numpy and scipy), tested in `tests/`.
-- `signoff/`: the configuration, the locked limits copy and the pending list.
-- `docs/`: review table, design failures, measurement break test, CI time.
+- `signoff/`: the configuration, the locked limits copy and the pending list; `crossings/`: the
+  configuration of the crossings run outside CI.
+- `tests/`: pytest of the measurements and bench logic (`tests/cases/`: the project's own inputs);
+  `tests/faults/`: the planted faults, patches applied by signoff to a copy.
+- `doc/`: design review table (design_review.rst), design failures, crossings, trim sweep,
+  measurement break test, CI time, the plot.

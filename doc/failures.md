@@ -310,3 +310,15 @@ delay-line and impulse-path block runs only); their figures are from those runs,
   11.5 ps.
 - Cause: the NOR's end-of-impulse pull-down (MXD) had been sized against ideal tap drives.
 - Fix: MXD 7 to 10 um: 120 to 131 ps, the overlap under 10 ps at tt.
+
+### gm_bias: the mismatch rework slowed the start-up past the first pulse (not taken)
+- Failed: a gm_bias reworked for mismatch (K=16 core, core mirror W=2 L=2, VBN and VBP diodes as
+  stacks of four L=0.5 devices, reference and RDY branches at lower current, a rail feed) cut the
+  starve current's sigma from 17 % to 4.7 % and the rail's from 2.6 % to 1.75 % over 30 samples
+  (startup bench at tt), but in the whole `signoff run` of 2026-12-22 (23:11) the spread was still
+  4.2 %, the first pulse at 300 ns did not fire at slow_hot, slow_cold gave 0.17 Vpp, and the idle
+  window at tt read 65.6 uA.
+- Cause: the larger gate areas and the lower branch currents slowed the rail's settling (258 ns
+  at tt, about 400 ns at the hot corners), and RDY waits for the rail, so the first trigger came
+  before RDY and the idle window still held the start-up currents.
+- Fix: not made in time; the earlier gm_bias is kept, and the spread stays open with its figure.
