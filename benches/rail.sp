@@ -63,7 +63,10 @@ meas ac rail_ugf when tdb=0
 meas ac phx find tph when tdb=0
 meas ac rail_dc_db find tdb at=1k
 let rail_ugf_mhz = rail_ugf / 1e6
-let rail_pm_deg = 180 + phx
+* the phase at crossover read in (-360, 0] degrees: a continuous phase that ends above 0 has wrapped
+* (seen at fast_hot: +105.6, which is -254.4), and 180 + phx would then read as a large margin
+let phxw = phx - 360 * (phx gt 0)
+let rail_pm_deg = 180 + phxw
 print rail_ugf_mhz rail_pm_deg rail_dc_db
 .endc
 .end

@@ -309,7 +309,16 @@ delay-line and impulse-path block runs only); their figures are from those runs,
 - Failed: 132 to 137 ps at tau 122 ps (delay bench at tt), with the legs' PMOS on together for
   11.5 ps.
 - Cause: the NOR's end-of-impulse pull-down (MXD) had been sized against ideal tap drives.
-- Fix: MXD 7 to 10 um: 120 to 131 ps, the overlap under 10 ps at tt.
+- Tried: MXD 7 to 10 um gave 120 to 131 ps and the overlap under 10 ps at tt, but in the whole
+  `signoff run` of 2026-12-22 (23:25) the slow_cold burst fell to 0.45 Vpp with four lobes and
+  its peak to 3.24 GHz (narrower impulses do not survive the five predriver stages at ss).
+- Fix: none yet; MXD stays 7 um and the impulse-width row stays open.
+
+### Benches: the delay bench's 3 ns window was too short at slow_hot
+- Failed: under planted fault 2 the delay bench at slow_hot found no T5 fall within 3 ns of the
+  trigger, so the fault's row gave an error instead of a fail.
+- Cause: five taps of about 150 ps behind trig_det, plus the fault's slow tap, end near 3 ns.
+- Fix: the window (and the 2 ps steps) run 5 ns after the trigger.
 
 ### gm_bias: the mismatch rework slowed the start-up past the first pulse (not taken)
 - Failed: a gm_bias reworked for mismatch (K=16 core, core mirror W=2 L=2, VBN and VBP diodes as
