@@ -28,7 +28,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        the starve devices the same at every code
      - delay bench rows trim_step_min and trim_step_max (every corner); ``make trim-sweep``
        (doc/trim_sweep.md)
-     - @R1@
+     - open: steps 3.4 to 9.4 % over the corners (whole run); trim_step_min and trim_step_max in pending
    * - R2
      - trim search at the wrong passive corner, or at the corner's V and T
      - high
@@ -42,14 +42,14 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - high
      - driver sized at slow_hot: five balanced stages at fan-out 2, unit PMOS 10 um, 2-4-6-4-2 units
      - row swing at every corner (schematic; extracted after the layout)
-     - @R3@
+     - met on the schematic: 0.98 Vpp at slow_cold, 1.23 at slow_hot, 1.70 at tt (whole run); extracted figure waits for the layout
    * - R4
      - burst charge through the bond wires; a second trigger
      - high
      - 100 pF macro decoupling on VDD; the timing blocks on their own regulated rail with 20 pF
        (the first cut's 20 pF was in fact 0.13 pF: mended, doc/failures.md); trig_det lock-out
      - pulse bench vdd_min_mv; modes bench row mode_slow_edge (2 ns TRIG edges, every corner)
-     - @R4@
+     - met: five lobes with 2 ns TRIG edges at every corner (mode_slow_edge); vdd_min_mv 1584 at slow_cold (1.62 V)
    * - R5
      - enable edges and early triggers: runt lobes, a stuck impulse, spurious lobes
      - high
@@ -57,52 +57,52 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        boost's end and the rail; EN low resets the line; with EN low every PU line is low, so the
        bridge rests whatever the rail does
      - modes bench rows (lobes and currents) at every corner
-     - @R5@
+     - met: every mode lobe and EN-low current row at every corner (EN-low 15.7 uA at fast_hot); mode_early_current open (R18)
    * - R6
      - start-up does not fit the idle split and the decoupling
      - high
      - EN one-shot boost; RDY after the boost; settle_ns taken on a whole starve device's current
      - startup bench rows startup_enable and startup_ramp at every corner; pulse first_ratio
-     - @R6@
+     - met: settle_ns 85 to 208 ns, ramp_ratio 1.000, first_ratio 0.99 to 1.04 at every corner; the 150 ns budget is missed at slow_cold and fast_cold (pending: startup_budget)
    * - R7
      - mismatch split over its target
      - high
      - starve devices of 62 and 160 um; the bias core's share is the open part (R17)
      - row spread (30 samples at tt)
-     - @R7@
+     - open: spread 6.87 % (pending: spread), see R17
    * - R8
      - planted fault 1 would not fail the idle row
      - medium
      - fault 1 leaves the start-up device MNST off its net (tests/faults/startup_open.patch)
      - [[fault]] startup_open, must fail startup_ramp
-     - @R8@
+     - caught: in the whole run the faults check passed this item (startup_ramp failed under the patch)
    * - R9
      - planted fault 2 would fail no check
      - medium
      - delay bench prints each tap delay and tap_skew_pct (row tap_skew <= 4 %); fault 2 draws tap
        3's starve device at W=46 instead of 62 (tests/faults/tap3_starve_size.patch)
      - [[fault]] tap3_starve_size, must fail tap_skew; the model's tap delays come with the model
-     - @R9@
+     - built, not judged: tap_skew fails at slow_cold without the fault (pending: uwb_tx:faults:tap3_starve_size)
    * - R10
      - CI time does not close
      - medium
      - one pulse bench per corner with a bisection search; delay and drift split so a fault reruns
        the shorter one; runs that power up use a free time step until the trigger
      - doc/ci_time.md
-     - @R10@
+     - recorded: whole run 15.5 minutes wall on 8 cores (doc/ci_time.md)
    * - R11
      - at ss the impulses die in the predriver: 0.08 Vpp
      - high
      - five stages per cell and per leg, balanced, fan-out 2, sized at slow_hot; the first stage
        ratioed for a 1.5 V input on VDD
      - delay bench rows gate_swing, gate_width at every corner; row swing
-     - @R11@
+     - met for the swing (every corner); gate_swing 101 to 104 % at every corner; gate_width 10.9 to 13.5 % at tt and the slow corners (pending)
    * - R12
      - at fast_hot the two legs overlap: a malformed burst
      - high
      - the leg OR built from the cells' own first stages, through the same stages as the PU path
      - delay bench row leg_overlap at every corner; rows function, swing and peak at fast_hot
-     - @R12@
+     - met at fast_hot: five lobes, 2.08 Vpp, leg_overlap 0 ps; overlap 11.5 to 22.2 ps at tt and the slow corners (pending: leg_overlap)
    * - R13
      - the line follows its inverters: frequency drifts with supply; the fast process uses the
        last code
@@ -110,14 +110,14 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - the timing blocks on a rail regulated inside gm_bias (about 1.50 V); the line's starve depth
        set for temperature on that rail
      - drift bench rows supply_drift and temp_drift at every corner; rail bench rows
-     - @R13@
+     - peak met at every corner (3.70 to 3.98 GHz); supply drift 3.4 to 5.9 % (first cut 20 %), temperature drift 4.0 to 9.5 % (pending)
    * - R14
      - bridge leakage and bias current at fast_hot break the project's EN-low and idle rows
      - medium
      - non-conducting bridge dummies (source tied to drain)
      - modes bench rows mode_en_fall_trig_low_current, mode_en_fall_mid_current,
        mode_early_current at every corner
-     - @R14@
+     - EN-low rows met at every corner (15.7 uA at fast_hot against 26.7 uA before)
    * - R15
      - a band edge at DC voids every figure of a corner
      - low
@@ -131,7 +131,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - the supply term taken out by the regulated rail (stability shown by the rail bench);
        drift measured by the drift bench at codes 0, 4 and 7 at each corner's process
      - drift bench rows supply_drift and temp_drift; rail bench row rail_stability
-     - @R16@
+     - open: supply_drift and temp_drift in pending; rail_stability met at four corners, not at fast_hot (pending)
    * - R17
      - once the line follows its bias, the bias core's mismatch breaks the spread
      - high
@@ -139,19 +139,19 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        from 17 to 4.7 % but slowed the rail's start-up past the first pulse and was not taken
        (doc/failures.md)
      - row spread; startup bench with 30 samples (final_ua, rail_v)
-     - @R17@
+     - open: spread 6.87 %; three attempts recorded in pending (the third not made)
    * - R18
      - fast_hot idle stays over the project's 50 uA row after the dummy fix
      - medium
      - not fixed: the regulator added current (gm_bias about 35 uA at tt, 52 uA at fast_hot)
      - modes bench row mode_early_current; rail bench bias_ua
-     - @R18@
+     - open: mode_early_current 56.9 uA at tt and 111.6 uA at fast_hot (pending)
    * - R19
      - the trim span is short by a code
      - medium
      - graded gate-capacitor trim (smaller spread over the cap corners than MIM); not closed
      - pulse bench rows trim_code_low and trim_code_high at every corner; ``make trim-sweep``
-     - @R19@
+     - open: the search lands on code 7 at ss (pending: trim_code_high); ``make trim-sweep`` (doc/trim_sweep.md)
    * - case 1
      - the ringing window stopped at TRIG's rising edge, so output after it escaped the ringing and
        lobe rows

@@ -1,25 +1,27 @@
 # CI time: runs and seconds of each bench
 
-Measured on 2026-12-22 on the development machine (8 cores as `nproc` reports), with `time` around
-`signoff sim signoff/uwb_tx.toml BENCH --corner tt` for one corner, and around the whole
-`signoff run signoff/uwb_tx.toml` (five corners, benches in parallel). Seconds are wall-clock; CPU
-seconds are the user time. The CI machine may have fewer cores: the CPU column is what a single
-core would need.
+From the whole `signoff run signoff/uwb_tx.toml` of 2026-12-22 (23:26 to 23:41) on the development
+machine (8 cores as `nproc` reports; signoff runs the benches and corners in parallel). The
+seconds of a bench at a corner are the span of the file times in its run folder (first file
+written to last), wall-clock while the other benches ran beside it; a crossings run outside CI
+shared the machine at lower priority for part of the time.
 
-| bench | ngspice runs at one corner | wall at tt (s) | whole run: corners x runs | note |
-|---|---|---|---|---|
-| pulse | 4 (3 trim-search runs of 4 ns at 2 ps steps, one run of 760 ns at 10 ps steps) | 218 | 5 x 4 | the longest; one ngspice at a time |
-| modes | 3 (400 ns each at 10 ps steps) | 276 | 5 x 3 | |
-| spread | 30 (4 ns each, fixed-seed mismatch samples, tt only) | 43 (283 CPU) | 1 x 30 | |
-| startup | 1 (two transients: 1.2 us and 105 us) | 17 | 5 x 1 | |
-| delay | 1 (4 ns) | 8 | 5 x 1 | |
+| bench | ngspice runs at one corner | seconds at each corner (tt, slow_cold, slow_hot, fast_cold, fast_hot) | note |
+|---|---|---|---|
+| pulse | 4 or 5 (3 or 4 trim-search runs that power up for 350 ns, then one 760 ns run at 10 ps steps) | 297, 303, 313, 314, 299 | |
+| modes | 3 (400 and 260 ns at 10 ps steps) | 328, 318, 327, 317, 317 | |
+| delay | 8 (codes 0 to 7; each powers up for 350 ns, then 5 ns at 2 ps steps) | 90, 88, 85, 100, 92 | rerun at every corner by planted fault 2 |
+| drift | 15 (codes 0, 4, 7 at five supply and temperature points) | 153, 149, 154, 155, 156 | |
+| startup | 1 (1.2 us and 105 us transients) | 27, 26, 24, 36, 68 | rerun at every corner by planted fault 1 |
+| rail | 1 (1.6 us transient and two AC runs) | 8, 8, 6, 6, 7 | |
+| spread | 30 samples at tt (power-up, then 3 ns at 2 ps steps) | 84 for all 30 | |
 
-Whole `signoff run signoff/uwb_tx.toml`: 9 min 5 s wall, 51 min 25 s CPU (run of 2026-12-22,
-16:49 to 16:58). On 2 cores that is about 26 minutes plus pytest (about 20 s), inside the 30-minute
-aim; the CI log of each landing prints `make test`'s own time (`CI: make test took ... s`).
+Whole run: 15 min 32 s wall, 83 min 11 s CPU (user); the spec check 766 s and the faults check
+166 s of it. On a 2-core machine that is about 45 minutes, over the 30-minute aim; on this
+machine's 8 cores it is inside it. The CI log of each landing prints `make test`'s own time
+(`CI: make test took ... s`); the `.ci/run` made on a clean clone before this landing is recorded
+in the closing note of that landing.
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-22, 17:17 to 17:28): 10 min 39 s wall,
-59 min CPU; `make test` took 638 s of it (pytest 18 s, the whole `signoff run` 617 s of spec checks).
-
-Outside CI (make targets): `make trim-sweep` runs the delay bench for 8 codes at 3 corners
-(24 runs, one at a time): 3 min 34 s on 2026-12-22.
+Outside CI (make targets): `make trim-sweep` runs the delay bench at three processes, one after
+the other (about 5 minutes alone); `make crossings` runs four benches at seven crossings, two
+crossings at a time (about 30 minutes alone).
