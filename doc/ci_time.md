@@ -19,8 +19,9 @@ shared the machine at lower priority for part of the time.
 Whole run: 15 min 32 s wall, 83 min 11 s CPU (user); the spec check 766 s and the faults check
 166 s of it. On a 2-core machine that is about 45 minutes, over the 30-minute aim; on this
 machine's 8 cores it is inside it. The CI log of each landing prints `make test`'s own time
-(`CI: make test took ... s`); the `.ci/run` made on a clean clone before this landing is recorded
-in the closing note of that landing.
+(`CI: make test took ... s`). `.ci/run` on a clean clone with an empty HOME (2026-12-22, 23:44 to
+00:00, beside the crossings run at lower priority): exit 0, SIGNOFF OPEN, 15 min 25 s wall, 83 min
+CPU; `make test` took 923 s of it (pytest 156 passed in 18 s).
 
 Outside CI (make targets): `make trim-sweep` runs the delay bench at three processes, one after
 the other (about 5 minutes alone); `make crossings` runs four benches at seven crossings, two
