@@ -246,8 +246,13 @@ delay-line and impulse-path block runs only); their figures are from those runs,
   moved to 1.502 V and RDY high.
 - Cause: gmin stepping settled the rail comparator at its threshold (its output at 0.88 V), a
   balanced but unstable DC solution.
-- Fix: the benches that start enabled take their operating point through ngspice's transient op
-  (`.option gminsteps=0 srcsteps=0`), a power-up from zero: rail 1.502 V, RDY high.
+- Tried: the operating point through ngspice's transient op (`.option gminsteps=0 srcsteps=0`):
+  right at tt (rail 1.502 V, RDY high), but it failed at slow_cold (timestep too small) and left no
+  trigger at fast_hot.
+- Fix: the benches that start enabled (delay, drift, spread, the pulse bench's trim search) now
+  power up in a real transient: EN rises at 1 ns, TRIG falls 350 ns later; the time step is free
+  (at most 1 ns) until just before the trigger and at most 2 ps after it (a 4 ps pulse train on a
+  resistor that touches nothing of the macro puts a breakpoint every 2 ps).
 
 ### driver: the first five-stage cut at fan-out 2.7 gave 0.34 Vpp at slow_hot
 - Failed: in a block run at slow_hot with tau 115 ps, the unit PMOS gates fell only to 0.17 to
