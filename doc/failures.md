@@ -336,3 +336,28 @@ delay-line and impulse-path block runs only); their figures are from those runs,
   at tt, about 400 ns at the hot corners), and RDY waits for the rail, so the first trigger came
   before RDY and the idle window still held the start-up currents.
 - Fix: not made in time; the earlier gm_bias is kept, and the spread stays open with its figure.
+
+### Benches: the rail bench read a wrapped phase as a large margin
+- Failed: in the whole `signoff run` of 2026-12-22 (23:26) the rail bench printed rail_pm_deg =
+  285.6 at fast_hot, and the rail_stability row passed it.
+- Cause: the loop gain's continuous phase at crossover ended at +105.6 deg (it had wrapped), and the
+  margin was taken as 180 + phase.
+- Fix: the crossover phase is read in (-360, 0] degrees; `signoff sim ... rail --corner fast_hot`
+  then gives -74.4 deg, and the row is open in `signoff/pending` (the AC run at fast_hot also reads
+  89 dB of loop gain at 1 kHz against 12 to 27 dB at the other corners: its operating point is not
+  the transient's; not resolved).
+
+### Crossings: no burst at 1.62 V and 85 C at the ff and fs processes (open)
+- Failed: `make crossings` (doc/crossings.md, 2026-12-22): one lobe and no swing at ff and at fs at
+  1.62 V and 85 C; 34 lobes at ss with res and cap low; the trim search at sf finds 3 lobes at
+  code 7 at both sf crossings.
+- Cause: not found yet (not diagnosed in this cut); at ff 1.62 V the delay bench also finds no T5
+  fall within 5 ns of the trigger.
+- Fix: none yet; listed in `signoff/pending` (key crossings).
+
+### Tools: two traps met while sizing
+- A scratch file named all.spice in a run folder was read in place of the kit's own all.spice (the
+  kit's corner files include it by a relative path): duplicate subcircuits and results that did not
+  change between netlists. Fix: no file of that name in a run folder.
+- Two `signoff sim` runs of the same bench share their output folder and refuse to run together.
+  Fix: `--out` for each run (tools/crossings.py does so).
