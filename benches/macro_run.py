@@ -53,9 +53,12 @@ def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves, fine_from_ns=None):
     """Bench body: supply through the package, TRIG and EN through 50 ohm, TRIM through 1 kohm.
 
     With tmax_ps the whole transient is limited to that step. With fine_from_ns instead (tmax_ps
-    None), the step is free (at most 1 ns) before that time and at most 2 ps from it to the end:
-    a time-step control source, a 4 ps pulse train on a resistor that touches nothing of the
-    macro, puts a breakpoint every 2 ps there. A power-up before a trigger then costs little.
+    None), the step is free (at most 1 ns) before that time and fine from it to the end: a
+    time-step control source on a resistor that touches nothing of the macro, a pulse train with
+    4 ps rise, top, fall and bottom, puts a breakpoint every 4 ps, and ngspice cuts its step after
+    each breakpoint, so the steps stay near 2 ps at most (fast_cold, code 4 of the delay bench:
+    0.7 ps median, 2.1 ps largest). A zero-width 4 ps train set no usable breakpoints (steps up
+    to 180 ps across the tap edges; doc/failures.md). A power-up before a trigger then costs little.
     """
     bits = [(code >> 2) & 1, (code >> 1) & 1, code & 1]
     lines = [
@@ -72,7 +75,7 @@ def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves, fine_from_ns=None):
     if fine_from_ns is not None:
         if tmax_ps is not None:
             raise BenchError("give tmax_ps or fine_from_ns, not both")
-        lines += [f"vstp stp 0 pulse(0 1 {fine_from_ns:g}n 2p 2p 0 4p)", "rstp stp 0 1k"]
+        lines += [f"vstp stp 0 pulse(0 1 {fine_from_ns:g}n 4p 4p 4p 16p)", "rstp stp 0 1k"]
         tran = f"tran 1n {tstop_ns:g}n"
     else:
         tran = f"tran 1p {tstop_ns:g}n 0 {tmax_ps}p"

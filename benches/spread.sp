@@ -2,9 +2,10 @@
 * Run by the sign-off tool for each fixed-seed mismatch sample at typical; the post script
 * benches/post_peak.py prints peak_ghz from the antenna voltage this deck writes.
 * EN rises at 1 ns and the macro powers up; TRIG (0 to vdd through 50 ohm, 0.5 ns edges) falls
-* 350 ns later, at 351 ns. The time step is free (at most 1 ns) until 350.5 ns and at most 2 ps
-* from there: vstp, a 4 ps pulse train on a resistor that touches nothing of the macro, puts a
-* breakpoint every 2 ps.
+* 350 ns later, at 351 ns. The time step is free (at most 1 ns) until 350.5 ns and fine from
+* there: vstp, a pulse train of 4 ps rise, top, fall and bottom on a resistor that touches nothing
+* of the macro, puts a breakpoint every 4 ps, and ngspice cuts its step after each, so the steps
+* stay near 2 ps at most.
 .include spice/uwb_tx.spice
 .include benches/package.spice
 vsup vsup 0 {vdd}
@@ -20,7 +21,7 @@ vtrim1 t1s 0 0
 rtrim1 t1s trim1 1k
 vtrim0 t0s 0 0
 rtrim0 t0s trim0 1k
-vstp stp 0 pulse(0 1 350.5n 2p 2p 0 4p)
+vstp stp 0 pulse(0 1 350.5n 4p 4p 4p 16p)
 rstp stp 0 1k
 .save v(antp) v(antn)
 .control
