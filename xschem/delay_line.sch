@@ -12,7 +12,7 @@ T {stage only resets the node, so it is small and keeps the gate load of the tim
 T {stage output and on T0 (T0 then falls at a tap's rate at every code): gate on the node, source and drain on trim line pb(b) = TRIM(b);} -900 -440 0 0 0.25 0.25 {}
 T {pb(b) at VSS (bit 0) lets the channel form (capacitor in), at VDD (bit 1) it cannot (out): a higher code gives a higher f0.} -900 -410 0 0 0.25 0.25 {}
 T {EN low: every inner node is reset to idle (n(k) low, T(k) high) by small switches, starve devices off (VBN low, VBP high in gm_bias).} -900 -380 0 0 0.25 0.25 {}
-T {Sized in block runs with the whole macro as load on a 1.50 V rail at tt, ss (res and cap high) and ff (res and cap low); see doc/failures.md.} -900 -350 0 0 0.25 0.25 {}
+T {Sized in the whole macro (delay bench decks, schematic) at tt, ss (res and cap high) and ff (res and cap low), -40..85 C: a shallow starve with a standard-Vt rising switch and a weak falling switch, whose temperature terms cancel; see the Design failures notes (delay_line).} -900 -350 0 0 0.25 0.25 {}
 C {ipin.sym} -900 -200 0 0 {name=p1 lab=T0}
 C {ipin.sym} -900 -160 0 0 {name=p2 lab=VBN}
 C {ipin.sym} -900 -120 0 0 {name=p3 lab=VBP}
@@ -76,18 +76,18 @@ C {lab_pin.sym} 20 810 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 780 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {trim line driver pull-downs, W=2: the line is the capacitors' channel terminal when in (same reason)} 120 770 0 0 0.18 0.18 {}
 T {Stage A of each tap (k = 5..1, left to right in each array): input T(k-1), output n(k), rises in a burst} 1100 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPAS[4:0] L=0.5 W=160 nf=1 mult=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPAS[4:0] L=0.5 W=368 nf=1 mult=1 ad=106.72 as=106.72 pd=736.58 ps=736.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 0 {name=l33 sig_type=std_logic lab=spa5,spa4,spa3,spa2,spa1}
 C {lab_pin.sym} 1180 -200 0 1 {name=l34 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1220 -230 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -200 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {PMOS starve device of the rising edge: 80 units of the reference (pfet W=2 L=0.5 on VBP), L=0.5 as the reference for mirroring and matching. Its depth against MPA (W 160 : 12), with MNBS, holds tau within +-3.7 % over -40..85 C at codes 4 and 7 at tt and ss (code 0 cold and ff hot are still over 4 %), and puts tau at 113 ps at code 4 at tt, so the trim lands ss (res/cap high) and ff (res/cap low) on codes 6 and 1} 1320 -210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -60 0 0 {name=MPA[4:0] L=0.35 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS starve device of the rising edge: 184 units of the reference (pfet W=2 L=0.5 on VBP), L=0.5 as the reference for mirroring and matching. A shallow starve: with the standard-Vt switch MPA the starve current (constant-gm, lower cold) and the switch both slow the line cold, so the starve only trims the level; 80 units with an lvt switch followed the bias at s = 0.58 and slowed 18 % cold once the switch was standard-Vt. Its drain junction on spa is the charge reservoir of the rising edge; it is not on the timed node} 1320 -210 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=MPA[4:0] L=0.15 W=8.5 nf=1 mult=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -90 0 0 {name=l37 sig_type=std_logic lab=spa5,spa4,spa3,spa2,spa1}
 C {lab_pin.sym} 1180 -60 0 1 {name=l38 sig_type=std_logic lab=T4,T3,T2,T1,T0}
 C {lab_pin.sym} 1220 -30 0 0 {name=l39 sig_type=std_logic lab=n5,n4,n3,n2,n1}
 C {lab_pin.sym} 1220 -60 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {stage A switch PMOS, low-Vt, W=12 L=0.35 (the kit's shortest lvt pfet): on the 1.5 V rail a standard pfet has little overdrive, slows cold and spreads most over process; the lvt device slows hot instead, which the starve device cancels, and cuts the ss/ff spread. W with the starve widths sets tau near 113 ps at code 4 at tt} 1320 -70 0 0 0.18 0.18 {}
+T {stage A switch PMOS, standard Vt, W=8.5 L=0.15, not lvt: five lvt W=12 L=0.35 switches, off at rest with the whole rail across them, leaked 9.6 uA at ff 85 C and 20 uA at fs 85 C (1.9 and 4.1 uA each), half of what the rail regulator can deliver at 1.62 V, and the macro gave no burst there; this one leaks about 0.1 uA. It slows cold (little overdrive on 1.5 V); the weak stage B switch MNB, which slows hot, cancels it. W=8.5 is also a lighter gate on T(k-1) than the lvt device (1.3 against 4.2 um2). W with MNB sets tau near 111 ps at code 4 at tt} 1320 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MNA[4:0] L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 50 0 0 {name=l41 sig_type=std_logic lab=n5,n4,n3,n2,n1}
 C {lab_pin.sym} 1180 80 0 1 {name=l42 sig_type=std_logic lab=T4,T3,T2,T1,T0}
@@ -119,18 +119,18 @@ C {lab_pin.sym} 2380 -60 0 1 {name=l58 sig_type=std_logic lab=n5,n4,n3,n2,n1}
 C {lab_pin.sym} 2420 -30 0 0 {name=l59 sig_type=std_logic lab=T5,T4,T3,T2,T1}
 C {lab_pin.sym} 2420 -60 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {stage B PMOS, small (W=1.68): only returns T(k) high when the line resets; small to keep n(k)'s load low} 2520 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 80 0 0 {name=MNB[4:0] L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 80 0 0 {name=MNB[4:0] L=0.15 W=3.25 nf=1 mult=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 50 0 0 {name=l61 sig_type=std_logic lab=T5,T4,T3,T2,T1}
 C {lab_pin.sym} 2380 80 0 1 {name=l62 sig_type=std_logic lab=n5,n4,n3,n2,n1}
 C {lab_pin.sym} 2420 110 0 0 {name=l63 sig_type=std_logic lab=snb5,snb4,snb3,snb2,snb1}
 C {lab_pin.sym} 2420 80 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {stage B switch NMOS of the falling edge, W=5.5: drives T(k) (next stage A's lvt PMOS gate, the impulse former's NOR and inverter, trim capacitors); with its starve device sets tau and the tap's fall rate} 2520 70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 220 0 0 {name=MNBS[4:0] L=0.5 W=62 nf=1 mult=1 ad=17.98 as=17.98 pd=124.58 ps=124.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stage B switch NMOS of the falling edge, W=3.25: drives T(k) (next stage A's PMOS gate, the impulse former's NOR and inverter, trim capacitors). Narrow on purpose: with a shallow starve the falling edge is switch-limited, and a well-overdriven NMOS on 1.5 V is mobility-limited, so it is faster cold and slower hot, against the standard-Vt PMOS of stage A; with MPA it sets tau and the tap's fall rate} 2520 70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 220 0 0 {name=MNBS[4:0] L=0.5 W=144 nf=1 mult=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 190 0 0 {name=l65 sig_type=std_logic lab=snb5,snb4,snb3,snb2,snb1}
 C {lab_pin.sym} 2380 220 0 1 {name=l66 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2420 250 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 220 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {NMOS starve device of the falling edge: 62 reference units (nfet W=1 L=0.5 on VBN); depth against MNB (62 : 5.5) chosen with MPAS for a flat tau over temperature; a shallower one (W 84 with MNB 5) slowed ff hot by 11 %} 2520 210 0 0 0.18 0.18 {}
+T {NMOS starve device of the falling edge: 144 reference units (nfet W=1 L=0.5 on VBN), a shallow starve against MNB (144 : 3.25) so that the switch, not the bias current, sets most of the edge: less of the bias current's spread and of VBN's supply dependence reaches tau} 2520 210 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 360 0 0 {name=MRB[4:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 390 0 0 {name=l69 sig_type=std_logic lab=T5,T4,T3,T2,T1}
 C {lab_pin.sym} 2380 360 0 1 {name=l70 sig_type=std_logic lab=enp}
@@ -162,12 +162,12 @@ C {lab_pin.sym} 3600 190 0 0 {name=l85 sig_type=std_logic lab=T5,n5,T4,n4,T3,n3,
 C {lab_pin.sym} 3600 250 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {estimated wire load of each stage output until drawn} 3720 210 0 0 0.18 0.18 {}
 T {Dummies: T5 has no next stage A and no NOR input; T0 has no impulse-former tap inverter. They load but cannot conduct.} 4700 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -200 0 0 {name=MD5L L=0.35 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -200 0 0 {name=MD5L L=0.15 W=8.5 nf=1 mult=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -170 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4780 -200 0 1 {name=l88 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 4820 -230 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 -200 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {T5 dummy: the gate of a next stage A's lvt PMOS (W=12 L=0.35), the largest load every other tap carries} 4920 -210 0 0 0.18 0.18 {}
+T {T5 dummy: the gate of a next stage A's PMOS (W=8.5 L=0.15, as MPA), the largest load every other tap carries} 4920 -210 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -60 0 0 {name=MD5P L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -30 0 0 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4780 -60 0 1 {name=l92 sig_type=std_logic lab=T5}

@@ -352,18 +352,18 @@ C {lab_pin.sym} 3580 640 0 1 {name=l218 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 3620 610 0 0 {name=l219 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 640 0 0 {name=l220 sig_type=std_logic lab=VDD}
 T {output pull-up W=2: T0's rising (reset) edge, not timed} 3720 630 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=M56 L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=M56 L=0.15 W=3.25 nf=1 mult=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 750 0 0 {name=l221 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 3580 780 0 1 {name=l222 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 3620 810 0 0 {name=l223 sig_type=std_logic lab=ts0}
 C {lab_pin.sym} 3620 780 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {output pull-down W=5.5 L=0.15 on a starve device: the same pair as a delay-line tap's falling edge (delay_line MNB, MNBS), because T0 carries a tap's load (the line's trim capacitors included) and so falls at a tap's rate at every code, process and temperature (an unstarved W=2 pull-down stayed fast cold while the starved taps slowed: tap skew 7.3 % at ss, -40 C)} 3720 770 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 780 0 0 {name=M56S L=0.5 W=62 nf=1 mult=1 ad=17.98 as=17.98 pd=124.58 ps=124.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output pull-down W=3.25 L=0.15 on a starve device: the same pair as a delay-line tap's falling edge (delay_line MNB, MNBS, W=3.25 on 144 units), because T0 carries a tap's load (the line's trim capacitors included) and so falls at a tap's rate at every code, process and temperature (an unstarved W=2 pull-down stayed fast cold while the starved taps slowed: tap skew 7.3 % at ss, -40 C)} 3720 770 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 780 0 0 {name=M56S L=0.5 W=144 nf=1 mult=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 750 0 0 {name=l227 sig_type=std_logic lab=ts0}
 C {lab_pin.sym} 4780 780 0 1 {name=l228 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 4820 810 0 0 {name=l229 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 780 0 0 {name=l230 sig_type=std_logic lab=VSS}
-T {starve device of T0's falling edge, 62 reference units on VBN (nfet W=1 L=0.5), as delay_line MNBS} 4920 770 0 0 0.18 0.18 {}
+T {starve device of T0's falling edge, 144 reference units on VBN (nfet W=1 L=0.5), as delay_line MNBS, so T0 falls at a tap's rate} 4920 770 0 0 0.18 0.18 {}
 C {capa.sym} 3600 920 0 0 {name=C1_wire m=1 value=3f}
 C {lab_pin.sym} 3600 890 0 0 {name=l225 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 3600 950 0 0 {name=l226 sig_type=std_logic lab=VSS}
