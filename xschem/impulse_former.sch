@@ -66,7 +66,7 @@ C {lab_pin.sym} 920 -470 0 0 {name=l25 sig_type=std_logic lab=t5b,t4b,t3b,t2b,t1
 C {lab_pin.sym} 880 -500 0 1 {name=l26 sig_type=std_logic lab=T5,T4,T3,T2,T1}
 C {lab_pin.sym} 920 -530 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -500 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {tap gate NAND2(T(k), ok) pull-up on T(k), W=5: its rise ends impulse k through MXD; sized with MXD (W=7) so that the impulse is tau wide at tt (114 to 120 ps at tau 115 ps, block bench, 1.5 V rail); 2.6 with MXD 3.5 gave 126 to 132 ps} 1020 -510 0 0 0.18 0.18 {}
+T {tap gate NAND2(T(k), ok) pull-up on T(k), W=5: its rise ends impulse k through MXD; kept at 5 (a wider one loads every tap and moves the line); the width is set with MXD (2.6 with MXD 3.5 gave 126 to 132 ps at tau 115 ps, block bench, 1.5 V rail)} 1020 -510 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -380 0 0 {name=MTQ[4:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -350 0 0 {name=l29 sig_type=std_logic lab=t5b,t4b,t3b,t2b,t1b}
 C {lab_pin.sym} 880 -380 0 1 {name=l30 sig_type=std_logic lab=ok}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 880 220 0 1 {name=l50 sig_type=std_logic lab=T4,T3,T2,T1,T0}
 C {lab_pin.sym} 920 250 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 220 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {NOR2 pull-down on T(k-1): holds the impulse off at rest (W=1.2, the present tap load)} 1020 210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=MXD[4:0] L=0.15 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=MXD[4:0] L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 310 0 0 {name=l53 sig_type=std_logic lab=i5,i4,i3,i2,i1}
 C {lab_pin.sym} 880 340 0 1 {name=l54 sig_type=std_logic lab=t5b,t4b,t3b,t2b,t1b}
 C {lab_pin.sym} 920 370 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 340 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {NOR2 pull-down on tkb, W=7: ends the impulse; sized against the stronger start (MXA, MXB at 8) so the width is tau at tt (2.4 gave 139 ps, 6 gave 117 to 123 ps at tau 115) In the macro the impulses are 10 to 15 ps wider than the tap delay (132 to 137 ps at tau 122, delay bench at tt); W=10 narrowed them to 120 to 131 ps but the slow_cold burst then fell to 0.45 Vpp with four lobes (whole signoff run), so W=7 stays.} 1020 330 0 0 0.18 0.18 {}
+T {NOR2 pull-down on tkb, W=8: ends the impulse, one stage after the start (tkb rise, then this device), so its width sets how much wider than the tap the impulse is. In the macro at code 4 (the delay bench's deck with steps under 2 ps, schematic): W=7 gave +12 ps at tt, +7 at slow_cold, 11 to 16 at the hot corners, legs' PMOS on together 11 ps at tt and 21 to 33 ps at ss and sf 1.62 V; W=8 gives +10 at tt, +2 to +5 at slow_cold and 5 to 7 ps of overlap at ss. A stronger end (W=9 to 11, or MXA 7) narrows the ss impulses at the high trim codes much more than at tt: at slow_cold, code 7 (the pulse bench's deck, its first burst, schematic) the swing fell from 1.02 (W=7) and 0.95 (W=8) to 0.86 Vpp (W=9) and 0.36 Vpp (W=11), the impulses too short for the i node's slow rise there. The tt width budget stays open.} 1020 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 460 0 0 {name=MJP[4:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l57 sig_type=std_logic lab=j5,j4,j3,j2,j1}
 C {lab_pin.sym} 880 460 0 1 {name=l58 sig_type=std_logic lab=i5,i4,i3,i2,i1}
