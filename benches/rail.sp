@@ -29,6 +29,12 @@ vbg bg 0 pwl(0 0 1300n 0 1300.05n {vdd} 1300.6n {vdd} 1300.65n 0)
 rbg bg bgs 2k
 vld rail ldd 0
 xld ldd bgs 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* Initial guesses for the loop-gain run's operating point (EN high): the powered-up state that the
+* transient reaches (rail near 1.50 V, start-up, boost and charger off, the rail comparator's output
+* RLB low, RDY high). Without them the DC solution with EN high could land on a false equilibrium
+* (at fast_hot: the rail comparator balanced at its threshold, 89 dB of loop gain at 1 kHz). They
+* are guesses only; the solution is still the circuit's own, and it is printed before the AC runs.
+.nodeset v(rail)=1.5 v(vs)=1.5 v(xgb.rlb)=0 v(xgb.chb)={vdd} v(xgb.bst)=0 v(xgb.t)=0 v(xgb.su)=0 v(rdy)={vdd}
 .control
 set num_threads=1
 tran 0.05n 1.6u 0 0.5n
@@ -48,7 +54,7 @@ print rail_rec_ns
 let vhi = tran1.v(vdd)[0]
 alter vena dc = $&vhi
 op
-print v(rail) v(en)
+print v(rail) v(en) v(rdy) v(xgb.rlb) v(xgb.bst)
 alter @vinj[acmag] = 1
 ac dec 40 1k 1g
 alter @vinj[acmag] = 0
