@@ -5,7 +5,7 @@ The project's own record of the design review: the review of the plan (R1 to R10
 the first cut (R11 to R19; the architecture's section "The first cut, reviewed"), and the cases of
 the second review. One row a finding: the failing case, its severity, what was built for it (or
 why nothing was), the test or run that covers it, and its state. "Whole run" is the whole
-``signoff run signoff/uwb_tx.toml`` of 2026-12-22 that README.md names; every figure here is from
+``signoff run signoff/uwb_tx.toml`` of 2026-12-23 (02:26) that README.md names; every figure here is from
 the schematic (no block is drawn yet). What is still open stands in ``signoff/pending`` too.
 
 Severity: *high* breaks a binding row of the specification at some corner; *medium* breaks a
@@ -57,19 +57,19 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        boost's end and the rail; EN low resets the line; with EN low every PU line is low, so the
        bridge rests whatever the rail does
      - modes bench rows (lobes and currents) at every corner
-     - met: every mode lobe and EN-low current row at every corner (EN-low 15.7 uA at fast_hot); mode_early_current open (R18)
+     - met: every mode lobe and EN-low current row at every corner (EN-low 15.8 uA at fast_hot); mode_early_current open (R18)
    * - R6
      - start-up does not fit the idle split and the decoupling
      - high
      - EN one-shot boost; RDY after the boost; settle_ns taken on a whole starve device's current
      - startup bench rows startup_enable and startup_ramp at every corner; pulse first_ratio
-     - met: settle_ns 85 to 208 ns, ramp_ratio 1.000, first_ratio 0.99 to 1.04 at every corner; the 150 ns budget is missed at slow_cold and fast_cold (pending: startup_budget)
+     - met: settle_ns 131 to 255 ns, ramp_ratio 1.000, first_ratio 0.94 to 1.06 at every corner; the 150 ns budget is missed at four corners, and the rail overshoots to about 1.6 V before settling (pending: startup_budget, trim_code_low)
    * - R7
      - mismatch split over its target
      - high
-     - starve devices of 62 and 160 um; the bias core's share is the open part (R17)
+     - starve devices of 144 and 368 um on a shallow starve (s = 0.10); the rail's mismatch is the open part (R17)
      - row spread (30 samples at tt)
-     - open: spread 6.87 % (pending: spread), see R17
+     - open: spread 4.60 % (pending: spread), see R17
    * - R8
      - planted fault 1 would not fail the idle row
      - medium
@@ -82,27 +82,27 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - delay bench prints each tap delay and tap_skew_pct (row tap_skew <= 4 %); fault 2 draws tap
        3's starve device at W=46 instead of 62 (tests/faults/tap3_starve_size.patch)
      - [[fault]] tap3_starve_size, must fail tap_skew; the model's tap delays come with the model
-     - built, not judged: tap_skew fails at slow_cold without the fault (pending: uwb_tx:faults:tap3_starve_size)
+     - caught: in the whole run the faults check passed this item (tap_skew, met at every corner without the patch, failed under it; tap 3 at W=108 against 144)
    * - R10
      - CI time does not close
      - medium
      - one pulse bench per corner with a bisection search; delay and drift split so a fault reruns
        the shorter one; runs that power up use a free time step until the trigger
      - doc/ci_time.md
-     - recorded: whole run 15.5 minutes wall on 8 cores (doc/ci_time.md)
+     - recorded (doc/ci_time.md); with the mended time step (case 2) the whole run took 40 minutes on 8 cores shared with other work
    * - R11
      - at ss the impulses die in the predriver: 0.08 Vpp
      - high
      - five stages per cell and per leg, balanced, fan-out 2, sized at slow_hot; the first stage
        ratioed for a 1.5 V input on VDD
      - delay bench rows gate_swing, gate_width at every corner; row swing
-     - met for the swing (every corner); gate_swing 101 to 104 % at every corner; gate_width 10.9 to 13.5 % at tt and the slow corners (pending)
+     - met for the swing (every corner, 1.04 Vpp at slow_cold); gate_swing 102 to 105 % at every corner; gate_width 4.7 to 9.2 % except 13.6 % at fast_cold (pending)
    * - R12
      - at fast_hot the two legs overlap: a malformed burst
      - high
      - the leg OR built from the cells' own first stages, through the same stages as the PU path
      - delay bench row leg_overlap at every corner; rows function, swing and peak at fast_hot
-     - met at fast_hot: five lobes, 2.08 Vpp, leg_overlap 0 ps; overlap 11.5 to 22.2 ps at tt and the slow corners (pending: leg_overlap)
+     - met: leg_overlap 0 to 1.3 ps at every corner; five lobes everywhere
    * - R13
      - the line follows its inverters: frequency drifts with supply; the fast process uses the
        last code
@@ -110,7 +110,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - the timing blocks on a rail regulated inside gm_bias (about 1.50 V); the line's starve depth
        set for temperature on that rail
      - drift bench rows supply_drift and temp_drift at every corner; rail bench rows
-     - peak met at every corner (3.70 to 3.98 GHz); supply drift 3.4 to 5.9 % (first cut 20 %), temperature drift 4.0 to 9.5 % (pending)
+     - met: peak 3.51 to 3.75 GHz, supply drift 2.3 to 4.7 % (first cut 20 %), temperature drift 0.9 to 2.5 %
    * - R14
      - bridge leakage and bias current at fast_hot break the project's EN-low and idle rows
      - medium
@@ -131,27 +131,27 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - the supply term taken out by the regulated rail (stability shown by the rail bench);
        drift measured by the drift bench at codes 0, 4 and 7 at each corner's process
      - drift bench rows supply_drift and temp_drift; rail bench row rail_stability
-     - open: supply_drift and temp_drift in pending; rail_stability met at four corners, not at fast_hot (pending)
+     - met: supply_drift and temp_drift at every corner; rail_stability 78 to 94 deg at every corner (the fast_hot reading was a limit cycle through the rail comparator, mended; doc/failures.md)
    * - R17
      - once the line follows its bias, the bias core's mismatch breaks the spread
      - high
-     - a rework of gm_bias for mismatch (K=16 core, stacked diodes) cut the starve current's sigma
-       from 17 to 4.7 % but slowed the rail's start-up past the first pulse and was not taken
-       (doc/failures.md)
+     - the line made to follow its bias little (s = 0.10, shallow starve); gm_bias's core mirror at
+       W=8 L=2 and its VBN/VBP diodes as 4 x 4 stacks (starve current sigma 17 to 7.7 %, rail 2.6 to
+       1.6 %); the rail (d ln tau / d ln VDDT = -2.1) now dominates
      - row spread; startup bench with 30 samples (final_ua, rail_v)
-     - open: spread 6.87 %; three attempts recorded in pending (the third not made)
+     - open: spread 4.60 % after three recorded attempts (pending: spread; doc/failures.md)
    * - R18
      - fast_hot idle stays over the project's 50 uA row after the dummy fix
      - medium
-     - not fixed: the regulator added current (gm_bias about 35 uA at tt, 52 uA at fast_hot)
+     - the fast_hot limit cycle of the rail removed; the timing switches' leakage cut (standard Vt)
      - modes bench row mode_early_current; rail bench bias_ua
-     - open: mode_early_current 56.9 uA at tt and 111.6 uA at fast_hot (pending)
+     - open: mode_early_current 118 uA at slow_cold (inside the start-up) and 65.2 uA at fast_hot; 36.8 to 41.2 uA elsewhere (pending)
    * - R19
      - the trim span is short by a code
      - medium
      - graded gate-capacitor trim (smaller spread over the cap corners than MIM); not closed
      - pulse bench rows trim_code_low and trim_code_high at every corner; ``make trim-sweep``
-     - open: the search lands on code 7 at ss (pending: trim_code_high); ``make trim-sweep`` (doc/trim_sweep.md)
+     - open: the search lands on 5 at ss, 3 at tt and 0 at ff: the span fits, but the search at 350 ns sees the rail's start-up overshoot (pending: trim_code_low); ``make trim-sweep`` not rerun on this cut
    * - case 1
      - the ringing window stopped at TRIG's rising edge, so output after it escaped the ringing and
        lobe rows
@@ -160,3 +160,21 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        either sign; the pulse bench holds TRIG low 20 ns, inside the window
      - tests/test_measure.py (a late lobe after the rising edge raises ring_pct and the lobe count)
      - handled
+   * - case 2
+     - the benches that start enabled read the taps and bursts from steps of 14 ps median and up to
+       180 ps after the trigger, not the 2 ps their texts claimed
+     - medium
+     - the time-step control source is a pulse train with 4 ps rise, top, fall and bottom: a
+       breakpoint every 4 ps; steps near 2 ps at most (benches/macro_run.py, benches/spread.sp)
+     - the delay bench's deck at fast_cold, code 4, against a run at 0.16 ps median steps: tap delays
+       within 0.3 ps (doc/failures.md)
+     - handled
+   * - case 3
+     - the rail overshoots to about 1.6 V after the start-up boost and dips 60 mV after a burst, so
+       the trim search at 350 ns sees a line about 8 % fast and bursts 150 ns apart differ by 10 %
+       in peak
+     - medium
+     - not fixed
+     - tt pulse bench deck rerun with the rail probed (doc/failures.md); rows trim_code_low,
+       mode_early_current
+     - open (pending: trim_code_low, mode_early_current)

@@ -8,11 +8,13 @@ by the size of its H-bridge cell, build the envelope (the multicycle pulse forme
 xschem leaf cells of SKY130 1.8 V transistors and kit passives under a hand-written SPICE top level;
 there is no logic block.
 
-State: second cut (the corners). The timing blocks now run from a rail that gm_bias regulates,
-and the impulse path was rebuilt for the slow and fast corners; the whole transmitter makes its
-five-lobe burst at the five corners on the schematic. What is not met yet (the mismatch spread,
-the drift and trim rows, idle current at the fast corner, and the model, layout and datasheet)
-stands in `signoff/pending` with its figures; the results below name the run that made them.
+State: third cut (the corners). The timing blocks run from a rail that gm_bias regulates; the
+delay line has standard-Vt switches on a shallow starve, flat over supply and temperature; the whole
+transmitter makes its five-lobe burst at the five corners on the schematic, and every tap, trim
+step, drift, overlap and rail-loop row holds there. What is not met yet (the mismatch spread, the
+fast corners' trim code, the impulse width at tt, the gate width at fast_cold, the current after
+early triggers at slow_cold and fast_hot, and the model, layout and datasheet) stands in
+`signoff/pending` with its figures; the results below name the run that made them.
 
 ## Block diagram
 
@@ -45,68 +47,67 @@ path). At rest, and with EN low, every PU line is low and both legs of every cel
 ## Results (schematic, five corners)
 
 Every figure below is from the schematic (no block is drawn yet), from the whole `signoff run
-signoff/uwb_tx.toml` made on 2026-12-22 (23:26 to 23:41; it ended SIGNOFF FAIL because the pending list was rewritten from it
-afterwards; the rail_stability figure at fast_hot is from `signoff sim
-signoff/uwb_tx.toml rail --corner fast_hot` after the rail bench's phase reading was mended, the
-other corners' rail figures are unchanged by that). The table is the output of
-`tools/results_table.py` on that run's `build/signoff/uwb_tx/spec/values.csv`; the limits are the
-specification's (swing to model_swing and the stretch rows band_lo, band_hi, energy_stretch) and the
-project's own (the rest). A dash is a row held at tt alone; "no value" a row without a bench yet
-or a statistic (spread) printed under tt.
+signoff/uwb_tx.toml` made on 2026-12-23 (02:26 to 03:06; it ended SIGNOFF FAIL because the pending
+list was rewritten from it afterwards). The table is the output of `tools/results_table.py` on that
+run's `build/signoff/uwb_tx/spec/values.csv`; the limits are the specification's (swing to
+model_swing and the stretch rows band_lo, band_hi, energy_stretch) and the project's own (the
+rest). A dash is a row held at tt alone; "no value" a row without a bench yet or a statistic
+(spread) printed under tt.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| swing | >= 0.8 V | 1.697 | 0.9788 | 1.227 | 2.096 | 2.078 |
-| peak | 3.4 to 4.6 GHz | 3.868 | 3.738 | 3.696 | 3.976 | 3.883 |
-| spread | <= 0.016667 | 0.06871 | no value | no value | no value | no value |
-| energy | <= 20 pJ | 16.08 | - | - | - | - |
-| idle | <= 50 uA | 35.14 | - | - | - | - |
-| first_pulse | >= 0.9 | 1.017 | 1.044 | 0.9903 | 0.9996 | 0.9926 |
-| ringing | <= 10 % | 1.03e-05 | 6.448e-06 | 1.979e-05 | 4.627e-06 | 0.001104 |
+| swing | >= 0.8 V | 1.638 | 1.037 | 1.202 | 2.113 | 2.043 |
+| peak | 3.4 to 4.6 GHz | 3.686 | 3.591 | 3.514 | 3.752 | 3.694 |
+| spread | <= 0.016667 | 0.04596 | no value | no value | no value | no value |
+| energy | <= 20 pJ | 15.24 | - | - | - | - |
+| idle | <= 50 uA | 35.03 | - | - | - | - |
+| first_pulse | >= 0.9 | 1.057 | 1.039 | 0.9398 | 0.994 | 1.018 |
+| ringing | <= 10 % | 1.033e-05 | 5.978e-06 | 2.03e-05 | 4.761e-06 | 0.001088 |
 | function_tt | 5 to 5 | 5 | - | - | - | - |
 | function | 5 to 5 | 5 | 5 | 5 | 5 | 5 |
-| startup_enable | <= 300 ns | 126.4 | 208.1 | 141.9 | 167.5 | 85.37 |
+| startup_enable | <= 300 ns | 207.8 | 235.8 | 169.9 | 255.2 | 130.8 |
 | startup_ramp | 0.95 to 1.05 | 1 | 1 | 1 | 1 | 1 |
 | model_swing | <= 10 % | no value | no value | no value | no value | no value |
-| band_lo | >= 3.1 GHz (stretch) | 2.487 | 2.375 | 2.381 | 2.549 | 2.518 |
-| band_hi | <= 10.6 GHz (stretch) | 5.404 | 5.233 | 5.196 | 5.529 | 5.407 |
-| energy_stretch | <= 12 pJ (stretch) | 16.08 | - | - | - | - |
-| tap_skew | <= 4 % | 1.804 | 4.671 | 1.424 | 3.124 | 2.99 |
-| tap_skew_codes | <= 4 % | 3.191 | 7.938 | 4.343 | 3.824 | 3.74 |
-| trim_step_min | >= 5 % | 5.17 | 4.136 | 3.407 | 5.939 | 4.081 |
-| trim_step_max | <= 8 % | 7.526 | 9.379 | 7.684 | 8.545 | 6.662 |
-| trim_code_low | >= 1 | 5 | 7 | 7 | 3 | 3 |
-| trim_code_high | <= 6 | 5 | 7 | 7 | 3 | 3 |
-| supply_drift | <= 5 % | 5.079 | 5.903 | 5.903 | 3.374 | 3.374 |
-| temp_drift | <= 4 % | 4.756 | 4.045 | 4.045 | 9.455 | 9.455 |
-| impulse_width | <= 5 ps | 14.83 | - | - | - | - |
-| gate_swing | >= 90 % | 101.9 | 104 | 102.5 | 101.4 | 101.4 |
-| gate_width | <= 10 % | 10.86 | 13.52 | 12.02 | 10.87 | 6.92 |
-| leg_overlap | <= 10 ps | 11.5 | 22.2 | 18.3 | 0 | 0 |
-| rail_stability | >= 45 deg | 88.72 | 101.5 | 96.7 | 88.09 | -74.36 |
-| rail_level | 1.45 to 1.55 V | 1.502 | 1.524 | 1.478 | 1.514 | 1.493 |
-| rail_droop | <= 40 mV | 26.66 | 21 | 17.6 | 38.34 | 29.47 |
+| band_lo | >= 3.1 GHz (stretch) | 2.346 | 2.274 | 2.238 | 2.395 | 2.37 |
+| band_hi | <= 10.6 GHz (stretch) | 5.132 | 5.027 | 4.912 | 5.207 | 5.127 |
+| energy_stretch | <= 12 pJ (stretch) | 15.24 | - | - | - | - |
+| tap_skew | <= 4 % | 2.392 | 2.977 | 2.52 | 2.328 | 2.278 |
+| tap_skew_codes | <= 4 % | 3.111 | 3.847 | 3.173 | 3.112 | 2.362 |
+| trim_step_min | >= 5 % | 5.205 | 5.062 | 5.127 | 5.202 | 5.164 |
+| trim_step_max | <= 8 % | 7.734 | 7.621 | 7.588 | 7.687 | 7.585 |
+| trim_code_low | >= 1 | 3 | 5 | 5 | 0 | 0 |
+| trim_code_high | <= 6 | 3 | 5 | 5 | 0 | 0 |
+| supply_drift | <= 5 % | 3.271 | 4.725 | 4.725 | 2.296 | 2.296 |
+| temp_drift | <= 4 % | 0.882 | 1.322 | 1.322 | 2.46 | 2.46 |
+| impulse_width | <= 5 ps | 7.272 | - | - | - | - |
+| gate_swing | >= 90 % | 103 | 105.3 | 103.5 | 102.5 | 101.8 |
+| gate_width | <= 10 % | 4.665 | 8.372 | 7.777 | 13.6 | 9.216 |
+| leg_overlap | <= 10 ps | 0 | 0.5 | 1.3 | 0 | 0 |
+| rail_stability | >= 45 deg | 77.97 | 94.17 | 83.89 | 77.69 | 78.18 |
+| rail_level | 1.45 to 1.55 V | 1.514 | 1.542 | 1.492 | 1.53 | 1.5 |
+| rail_droop | <= 40 mV | 26.67 | 21 | 17.61 | 38.38 | 32.75 |
 | mode_en_rise_trig_high | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | mode_slow_edge | 5 to 5 | 5 | 5 | 5 | 5 | 5 |
 | mode_en_fall_trig_low | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| mode_en_fall_trig_low_current | <= 20 uA | 0.2094 | 0.2655 | 0.255 | 0.4931 | 15.65 |
+| mode_en_fall_trig_low_current | <= 20 uA | 0.4171 | 0.4646 | 0.4091 | 0.7095 | 15.84 |
 | mode_en_rise_trig_low | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | mode_en_fall_mid | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| mode_en_fall_mid_current | <= 20 uA | 0.2526 | 0.1614 | 0.1797 | 0.1908 | 15.71 |
+| mode_en_fall_mid_current | <= 20 uA | 0.4247 | 0.3473 | 0.3271 | 0.4168 | 15.85 |
 | mode_trig20 | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | mode_trig50 | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | mode_trig150 | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| mode_early_current | <= 50 uA | 56.86 | 44.17 | 45.13 | 39.4 | 111.6 |
+| mode_early_current | <= 50 uA | 38.01 | 118 | 36.81 | 41.16 | 65.21 |
 
 Netlists judged: schematic.
 
-Met at every corner: swing, peak, first pulse, ringing, function, start-up, the rail's level and
-droop, and every mode row but the idle current after early triggers. Open, with their figures and
-reasons in `signoff/pending`: the mismatch spread (6.9 %, met by the first cut), the tap skew at
-slow_cold, the trim steps and landing codes, supply and temperature drift, the impulse and gate
-widths and leg overlap at the slow corners, the idle current after a burst, the regulator's loop at
-fast_hot, and the model, the driver's layout and the datasheet. The crossings run outside CI
-(doc/crossings.md) fails at several crossings.
+Met at every corner: swing, peak, first pulse, ringing, function, start-up, the tap skew, trim
+steps and drift, gate swing and leg overlap, the rail's loop, level and droop, and every mode row
+but the current after early triggers. Open, with their figures and reasons in `signoff/pending`: the
+mismatch spread (4.6 %, met by the first cut), the trim code at the fast corners (the search runs
+while the rail still settles from its start-up overshoot), the impulse width at tt, the gate width
+at fast_cold, the current after early triggers at slow_cold and fast_hot, and the model, the
+driver's layout and the datasheet. The crossings run outside CI (doc/crossings.md) was made on the
+previous cut and not rerun.
 
 ![third burst at tt and its spectrum](doc/img/pulse_tt.png)
 

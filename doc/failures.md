@@ -251,8 +251,8 @@ delay-line and impulse-path block runs only); their figures are from those runs,
   trigger at fast_hot.
 - Fix: the benches that start enabled (delay, drift, spread, the pulse bench's trim search) now
   power up in a real transient: EN rises at 1 ns, TRIG falls 350 ns later; the time step is free
-  (at most 1 ns) until just before the trigger and at most 2 ps after it (a 4 ps pulse train on a
-  resistor that touches nothing of the macro puts a breakpoint every 2 ps).
+  (at most 1 ns) until just before the trigger and fine after it (a pulse train on a resistor
+  that touches nothing of the macro; see "the time-step control set no breakpoints" below).
 
 ### driver: the first five-stage cut at fan-out 2.7 gave 0.34 Vpp at slow_hot
 - Failed: in a block run at slow_hot with tau 115 ps, the unit PMOS gates fell only to 0.17 to
@@ -361,3 +361,80 @@ delay-line and impulse-path block runs only); their figures are from those runs,
   change between netlists. Fix: no file of that name in a run folder.
 - Two `signoff sim` runs of the same bench share their output folder and refuse to run together.
   Fix: `--out` for each run (tools/crossings.py does so).
+
+### Benches: the time-step control set no breakpoints
+- Failed: the delay, drift and spread benches and the pulse bench's trim search read the taps and
+  the burst from steps of 14 ps median and up to 180 ps after the trigger (delay bench at
+  fast_cold, code 4, from the whole `signoff run` of 2026-12-22), not the 2 ps their texts
+  claimed; tap delays came out up to 4 ps off (d4 104 against 108 ps), the tap skew, steps and
+  lobe counts with them (code 6 at slow_cold read 4 lobes; a fine-step rerun gives 5).
+- Cause: the control source was a pulse train of zero width (2 ps rise, 2 ps fall, 4 ps period);
+  ngspice set no breakpoints from it. A sine into an RC (truncation-error control) left steps of
+  up to 100 ps too.
+- Fix: a train of 4 ps rise, top, fall and bottom (16 ps period): a breakpoint every 4 ps, and
+  ngspice cuts its step after each, so the steps stay near 2 ps (0.7 ps median, 2.1 ps largest on
+  the same deck; tap delays within 0.3 ps of a run at 0.16 ps median); the run takes 23 s against
+  11 s.
+
+## Third cut (corners): failures met on 2026-12-23
+
+### delay_line: no burst at 1.62 V and 85 C at ff and fs (mended)
+- Failed: at the ff and fs crossings at 1.62 V and 85 C the macro refused every trigger.
+- Cause: the five lvt timing switches MPA (W=12 L=0.35), off at rest with the whole rail across
+  them, leaked 1.9 uA each at ff and 4.1 uA at fs (DC runs); 9.6 and 19.9 uA into the line is
+  about half of what the rail regulator delivers at 1.62 V, so the rail sat at 1.47 and 1.44 V,
+  under the rail comparator's level, and RDY stayed low.
+- Fix: a standard-Vt switch (W=8.5 L=0.15, about 0.1 uA); both crossings fire in the delay bench.
+
+### delay_line: a standard-Vt switch on the deep starve slowed the line cold
+- Failed: tau +18 % at -40 C and -6.5 % at 85 C, and a wider ss to ff span (1.43 against 1.33).
+- Cause: the standard PMOS has little overdrive on a 1.5 V rail, and the deep starve followed the
+  constant-gm current, which is lower cold.
+- Fix: a shallow starve (MPAS 368, MNBS 144 units) and a narrow falling-edge switch (MNB 3.25,
+  mobility-limited, faster cold), the same pair in trig_det's T0 pull-down: +3.1 / -0.4 % over
+  temperature at tt (delay bench deck, fine steps), s = -d ln tau / d ln I = 0.10 (was 0.58).
+  An lvt switch at L=0.5 or 0.4 was tried too: tau +42 and +14 % (its gate is half a tap's load).
+
+### impulse_former: a stronger end of impulse killed the slow_cold burst (again)
+- Failed: MXD 9 um gave 0.86 Vpp and MXD 11 um 0.36 Vpp on the first burst at slow_cold, code 7;
+  a stronger NOR pull-up (MXA 7) +2 ps at tt but 0.24 Vpp at slow_cold; MXA and MXB at 12 made
+  the impulses 50 ps wider at tt; a larger PU buffer made runts at fast_hot; an MXD in series with
+  a device gated by PU gave no burst at slow_cold.
+- Cause: at ss, -40 C the NOR's node rises through two stacked PMOS at 1.5 V in about a tap delay,
+  so any earlier end truncates the impulse.
+- Fix: MXD 8 um, a compromise: impulse width +7.3 ps at tt in the whole run (was +14.8), gate
+  width and leg overlap met at the ss and tt corners; the impulse-width row stays open.
+
+### gm_bias: attempts at mismatch (third attempt on the spread row)
+- Core nfet area x16 with pfet x9: the start-up kick overshot the core (VBNC 1.06 V against
+  0.80 V) and settle_ns reached 554 ns at tt. Kept the nfet pair; only the pfet mirror grew
+  (W=8 L=2), which alone took the core current's sigma from 12.6 to 7.4 % in block runs.
+- Loop diodes as 4-unit arrays: pass-to-diode ratio 6, a 120 uA rail boost, the rail settling in
+  600 to 800 ns, 1.34 V at fast_hot. Reverted.
+- Single-unit boost diodes against stacked VBN diodes: VBN 12 % low while the boost was on,
+  settle_ns 258 at tt. Fix: the boost diodes are the same stacks.
+- Long (W=8 L=2) copies of the mirror: VBPC loaded 2.5 times, settle_ns 345 to 356 at slow_cold.
+  Fix: short W=3 L=1 copies.
+- Result: starve current sigma 7.7 %, rail 24.3 mV (1.61 %) over 30 samples at tt (startup bench);
+  spread 4.22 % with the earlier line, 4.60 % with the shallow-starve line (whole run of
+  2026-12-23 02:26), against 1.667 %. The rail now dominates (d ln tau / d ln VDDT = -2.1).
+
+### gm_bias: the rail loop at fast_hot was a limit cycle, not a small-signal instability
+- Failed: the rail bench read -74 deg at fast_hot and 89 dB of loop gain at 1 kHz.
+- Cause: in the transient the rail sagged to the rail comparator's level, the charger kicked it
+  up, and the cycle repeated (1.466 to 1.505 V, RDY dropping, supply bursts up to 120 uA); the AC
+  operating point sat on that level, where the comparator added gain. The 24-unit pass could not
+  carry the line's rail current at fast_hot with the pair fully steered.
+- Fix: 64 pass units, tail boost 2 units, the comparator's tap lowered to 87 % of the level, and
+  nodesets in the rail bench so that its AC run starts from the powered-up point: 78 to 94 deg at
+  the five corners.
+
+### gm_bias: the rail overshoots after the start-up boost and recovers slowly after a burst (open)
+- Failed: in the whole run of 2026-12-23 02:26 the trim search landed on code 0 at the fast
+  corners, and mode_early_current read 118 uA at slow_cold.
+- Cause, as far as seen (the tt pulse bench deck rerun with the rail probed): the rail reaches
+  1.596 V at 200 ns, is still 1.572 V at 309 ns, and dips to 1.446 V 40 ns after the second burst
+  (1.514 V settled); the bursts at EN + 300, 450 and 600 ns peak at 4.10, 3.75 and 3.69 GHz, so the
+  search at 350 ns sees a fast line. The start-up at slow_cold (236 ns) runs into the 200 to
+  240 ns current window.
+- Fix: none yet; listed in `signoff/pending`.
