@@ -438,3 +438,25 @@ delay-line and impulse-path block runs only); their figures are from those runs,
   search at 350 ns sees a fast line. The start-up at slow_cold (236 ns) runs into the 200 to
   240 ns current window.
 - Fix: none yet; listed in `signoff/pending`.
+
+## The drawn driver (not landed): failures met on 2026-12-23
+Drawn on the repository's branch driver-layout (layout/driver.tcl, signoff/driver.toml,
+benches/driver_swing.sp); figures from `signoff run signoff/driver.toml --only
+drc,lvs,pex,spec,faults` there (extracted, capacitance only).
+- Failed: the driver alone swings 0.04 Vpp extracted at slow_cold and slow_hot in the first
+  drawing (each predriver device a guarded generator cell, trunks in one column: 50 to 80 fF a
+  net), 0.70 and 0.24 after the predriver was redrawn in bands and its S2 and leg NAND stages
+  doubled, 0.70 and 0.42 with the columns reordered around the leg column (1.29 at tt).
+- Cause: the schematic's predriver and leg path were sized with no margin for wiring (it clears
+  slow_cold by 8 mV on the schematic); the extraction puts 10 to 17 fF on each a/c/d/b net, 16 to
+  33 fF on pg_k, 39 fF on gnp/gnn and 29 to 30 fF on lp/ln. Removing the leg path's wiring from the
+  extraction gives 0.82 Vpp at slow_hot, removing all of it 0.98. Most of a net's capacitance sits
+  inside the per-device generator cells (one ring and two straps each).
+- Tried and dropped: the leg NAND devices in the leg column (a_k then crosses the whole width:
+  0.09 Vpp at slow_hot); a skewed leg path (0.65 Vpp extracted at slow_hot, but the schematic lost a
+  lobe in the macro at tt); a wider track pitch (+9 mV for 6 % more area).
+- Fix: not made yet. Fingered predriver devices with shared diffusion and one tap ring per band,
+  and a predriver and leg path sized with margin for the drawn wiring, are the next steps.
+- Tool trap: in Magic's extraction a dummy whose drain and source are the same net carries that
+  net's whole diffusion area as its source area (OUTP 103 um2 against 52 um2 drawn); about 40 mV
+  of swing at slow_hot.
