@@ -103,12 +103,36 @@ C {lab_pin.sym} 880 220 0 1 {name=l50 sig_type=std_logic lab=T4,T3,T2,T1,T0}
 C {lab_pin.sym} 920 250 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 220 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {NOR2 pull-down on T(k-1): holds the impulse off at rest (W=1.2, the present tap load)} 1020 210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=MXD[4:0] L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 310 0 0 {name=l53 sig_type=std_logic lab=i5,i4,i3,i2,i1}
-C {lab_pin.sym} 880 340 0 1 {name=l54 sig_type=std_logic lab=t5b,t4b,t3b,t2b,t1b}
-C {lab_pin.sym} 920 370 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 340 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {NOR2 pull-down on tkb, W=8: ends the impulse, one stage after the start (tkb rise, then this device), so its width sets how much wider than the tap the impulse is. In the macro at code 4 (the delay bench's deck with steps under 2 ps, schematic): W=7 gave +12 ps at tt, +7 at slow_cold, 11 to 16 at the hot corners, legs' PMOS on together 11 ps at tt and 21 to 33 ps at ss and sf 1.62 V; W=8 gives +10 at tt, +2 to +5 at slow_cold and 5 to 7 ps of overlap at ss. A stronger end (W=9 to 11, or MXA 7) narrows the ss impulses at the high trim codes much more than at tt: at slow_cold, code 7 (the pulse bench's deck, its first burst, schematic) the swing fell from 1.02 (W=7) and 0.95 (W=8) to 0.86 Vpp (W=9) and 0.36 Vpp (W=11), the impulses too short for the i node's slow rise there. The tt width budget stays open.} 1020 330 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=MXD1 L=0.15 W=7.05 nf=1 mult=1 ad=2.044 as=2.044 pd=14.68 ps=14.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 310 0 0 {name=l53k1 sig_type=std_logic lab=i1}
+C {lab_pin.sym} 880 340 0 1 {name=l54k1 sig_type=std_logic lab=t1b}
+C {lab_pin.sym} 920 370 0 0 {name=l55k1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 340 0 0 {name=l56k1 sig_type=std_logic lab=VSS}
+T {NOR2 pull-down on tkb: ends impulse k, one stage after its start (tkb rise, then this device), so its width sets how much wider than its tap the impulse is. One device a cell, sized against the tap it times: the line's taps are not equal (delay bench at code 4: T1 about 2.5 % short, T4 about 2.2 % long, at every corner), and the driver's gate pulses are judged against the mean tap, so each end is set for a width near the mean tap: MXD1 7.05 (weaker, +2.5 ps), MXD2 7.75, MXD3 8.4, MXD4 9.1 (stronger, -2.3 ps) about an 8 um centre (about 2.5 ps per um at tt). With every cell at 8 the impulses followed their own taps (w4 - tau +7.3 ps at tt) and the gate widths spread 7 % over the cells. Only MXD4 is above 8: at slow_cold a stronger end on every cell (9 to 11) cut the impulses while the i node still rose (0.86 and 0.36 Vpp).} 1020 330 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 340 0 0 {name=MXD2 L=0.15 W=7.75 nf=1 mult=1 ad=2.248 as=2.248 pd=16.08 ps=16.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 310 0 0 {name=l53k2 sig_type=std_logic lab=i2}
+C {lab_pin.sym} 3280 340 0 1 {name=l54k2 sig_type=std_logic lab=t2b}
+C {lab_pin.sym} 3320 370 0 0 {name=l55k2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 340 0 0 {name=l56k2 sig_type=std_logic lab=VSS}
+T {cell 2 end pull-down, W=7.75: T2 about 0.7 % short (see MXD1)} 3420 330 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 340 0 0 {name=MXD3 L=0.15 W=8.4 nf=1 mult=1 ad=2.436 as=2.436 pd=17.38 ps=17.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5720 310 0 0 {name=l53k3 sig_type=std_logic lab=i3}
+C {lab_pin.sym} 5680 340 0 1 {name=l54k3 sig_type=std_logic lab=t3b}
+C {lab_pin.sym} 5720 370 0 0 {name=l55k3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5720 340 0 0 {name=l56k3 sig_type=std_logic lab=VSS}
+T {cell 3 end pull-down, W=8.4: T3 about 0.8 % long (see MXD1)} 5820 330 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8100 340 0 0 {name=MXD4 L=0.15 W=9.1 nf=1 mult=1 ad=2.639 as=2.639 pd=18.78 ps=18.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8120 310 0 0 {name=l53k4 sig_type=std_logic lab=i4}
+C {lab_pin.sym} 8080 340 0 1 {name=l54k4 sig_type=std_logic lab=t4b}
+C {lab_pin.sym} 8120 370 0 0 {name=l55k4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 8120 340 0 0 {name=l56k4 sig_type=std_logic lab=VSS}
+T {cell 4 end pull-down, W=9.1: T4, the longest tap (about 2.2 % long; see MXD1)} 8220 330 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10500 340 0 0 {name=MXD5 L=0.15 W=6.45 nf=1 mult=1 ad=1.87 as=1.87 pd=13.48 ps=13.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10520 310 0 0 {name=l53k5 sig_type=std_logic lab=i5}
+C {lab_pin.sym} 10480 340 0 1 {name=l54k5 sig_type=std_logic lab=t5b}
+C {lab_pin.sym} 10520 370 0 0 {name=l55k5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 10520 340 0 0 {name=l56k5 sig_type=std_logic lab=VSS}
+T {cell 5 end pull-down, W=6.45: T5 carries trig_det's lock-out gates and the line's own dummy, not a NOR input, and its fall ends impulse 5 about 4 ps earlier than a NOR-loaded tap would (w5 - d5 +0.8 ps against +5 ps for cells 1 to 4 at tt; -6.4 against -2 at fast_cold, cell 5 the narrowest gate there, -13.6 %). At 6.45 cell 5 sits with the others at tt and fast_cold; it stays the widest at slow_cold (the supply has drooped by the last lobe), +8.3 % there (quick runs)} 10620 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 460 0 0 {name=MJP[4:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l57 sig_type=std_logic lab=j5,j4,j3,j2,j1}
 C {lab_pin.sym} 880 460 0 1 {name=l58 sig_type=std_logic lab=i5,i4,i3,i2,i1}
@@ -127,12 +151,12 @@ C {lab_pin.sym} 880 700 0 1 {name=l66 sig_type=std_logic lab=j5,j4,j3,j2,j1}
 C {lab_pin.sym} 920 670 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 700 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {impulse buffer stage 2 (PU), 12/4.8: drives the driver's first stage (14.6 um, ratioed for the VDD domain) and the wire, fan-out about 1.4; at 6/2.4 PU reached only 1.07 V at slow_cold (driver dead)} 1020 690 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 820 0 0 {name=MBN[4:0] L=0.15 W=4.8 nf=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 820 0 0 {name=MBN[4:0] L=0.15 W=5.1 nf=1 mult=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 790 0 0 {name=l69 sig_type=std_logic lab=PU5,PU4,PU3,PU2,PU1}
 C {lab_pin.sym} 880 820 0 1 {name=l70 sig_type=std_logic lab=j5,j4,j3,j2,j1}
 C {lab_pin.sym} 920 850 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 820 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {impulse buffer stage 2 pull-down: holds PU low at rest} 1020 810 0 0 0.18 0.18 {}
+T {impulse buffer stage 2 pull-down, W=5.1: holds PU low at rest and ends the PU pulse; against MBP 12 it sets the PU width at half the rail (about -5 ps per um at tt): at 4.8 the impulses were +3 to +7 ps wider than tau at tt, at 6.5 -5 to 0 ps; 5.1 takes about 2 ps off every corner} 1020 810 0 0 0.18 0.18 {}
 C {capa.sym} 900 960 0 0 {name=CXW[4:0] m=1 value=5f}
 C {lab_pin.sym} 900 930 0 0 {name=l73 sig_type=std_logic lab=PU5,PU4,PU3,PU2,PU1}
 C {lab_pin.sym} 900 990 0 0 {name=l74 sig_type=std_logic lab=VSS}
