@@ -10,7 +10,7 @@ T {Every cell k: five stages S1..S5 (the same count for every cell and for both 
 T {fan-out about 2 (edges near 40 ps at slow_hot: a 100 ps impulse survives), S5 is one inverter per unit (6 per cell: real units plus dummy inputs, so every S4 sees the same load and every lobe the same delay).} -900 -790 0 0 0.25 0.25 {}
 T {Legs: the OUTP leg pull-down path is NAND3(a1, a3, a5) in the S2 position, then S3, S4 and six S5 inverters on gnp: the same stages as the PU path, fed from} -900 -760 0 0 0.25 0.25 {}
 T {the cells' own S1 outputs, so the leg goes off with the PMOS of the odd cell that turns on (logic, not skew); OUTN likewise with NAND2(a2, a4) on gnn.} -900 -730 0 0 0.25 0.25 {}
-T {Bridge unit: active PMOS W=11 on its cell's side, a non-conducting dummy (W=5.5, source tied to drain, gate at VDD: the same drain load, no leakage path)} -900 -700 0 0 0.25 0.25 {}
+T {Bridge unit: active PMOS W=12 on its cell's side, a non-conducting dummy (W=6, source tied to drain, gate at VDD: the same drain load, no leakage path)} -900 -700 0 0 0.25 0.25 {}
 T {on the other side, NMOS W=2 on each side. Probe nets: pg1..pg5 (unit PMOS gates, active low), gnp, gnn (leg NMOS gates, high = leg on).} -900 -670 0 0 0.25 0.25 {}
 T {Arrays [4:0] over cells are k = 5..1 (element 4 is cell 5); [1:0] over legs are (n, p).} -900 -640 0 0 0.25 0.25 {}
 C {ipin.sym} -900 -500 0 0 {name=p1 lab=PU1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1620 650 0 0 {name=l71 sig_type=std_logic lab=ln3,lp3}
 C {lab_pin.sym} 1580 620 0 1 {name=l72 sig_type=std_logic lab=ln,lp}
 C {lab_pin.sym} 1620 590 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 620 0 0 {name=l74 sig_type=std_logic lab=VDD}
-T {leg S3, 6/3: the cells' S3 at the leg's lighter load (each leg S5 drives 6 um of NMOS gate, not an 11 um PMOS gate), same fan-out 2} 1720 610 0 0 0.18 0.18 {}
+T {leg S3, 6/3: the cells' S3 at the leg's lighter load (each leg S5 drives 6 um of NMOS gate, not a 12 um PMOS gate), same fan-out 2} 1720 610 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 740 0 0 {name=MLS3N[1:0] L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 710 0 0 {name=l75 sig_type=std_logic lab=ln3,lp3}
 C {lab_pin.sym} 1580 740 0 1 {name=l76 sig_type=std_logic lab=ln,lp}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 3220 -470 0 0 {name=l107 sig_type=std_logic lab=pg1}
 C {lab_pin.sym} 3180 -500 0 1 {name=l108 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 3220 -530 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 -500 0 0 {name=l110 sig_type=std_logic lab=VDD}
-T {cell 1 S5, one per unit (2 units): 6/2.5 drives one unit PMOS gate (11 um, with Miller) and its wire, fan-out about 1.7: at 4.5/1.9 the gate reached only 0.25 VDD at slow_hot with tau 115 ps} 3320 -510 0 0 0.18 0.18 {}
+T {cell 1 S5, one per unit (2 units): 6/2.5 drives one unit PMOS gate (12 um, with Miller) and its wire, fan-out about 1.8: at 4.5/1.9 the gate reached only 0.25 VDD at slow_hot with tau 115 ps} 3320 -510 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=MS5N1[1:0] L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -410 0 0 {name=l111 sig_type=std_logic lab=pg1}
 C {lab_pin.sym} 3180 -380 0 1 {name=l112 sig_type=std_logic lab=b1}
@@ -208,18 +208,18 @@ C {lab_pin.sym} 3180 -140 0 1 {name=l120 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 3220 -110 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 -140 0 0 {name=l122 sig_type=std_logic lab=VSS}
 T {cell 1 dummy S5 inputs, NMOS half} 3320 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -20 0 0 {name=MUP1[1:0] L=0.15 W=11 nf=1 mult=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -20 0 0 {name=MUP1[1:0] L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 10 0 0 {name=l123 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3180 -20 0 1 {name=l124 sig_type=std_logic lab=pg1}
 C {lab_pin.sym} 3220 -50 0 0 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 -20 0 0 {name=l126 sig_type=std_logic lab=VDD}
-T {cell 1 unit PMOS on OUTP, W=11 (2 units, lobe weight; 2, 4, 6, 4, 2 units): the slow_cold swing follows the gate width there, which the leg overlap and gate width rows bound, so the swing margin comes from the unit: W=10 gave 1.05 Vpp, 11.5 gave 1.15 Vpp on the first burst at slow_cold, code 5 (quick runs of the macro), at some 7 % more energy a W at tt; W=12 gave 15.6 pJ at tt in the block bench} 3320 -30 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=MUD1[1:0] L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cell 1 unit PMOS on OUTP, W=12 (2 units, lobe weight; 2, 4, 6, 4, 2 units): the slow_cold swing follows the gate width there, which the leg overlap and gate width rows bound, so the swing margin comes from the unit: first burst at slow_cold, code 5 (quick runs of the macro) 1.05 Vpp at W=10, 1.15 at 11.5, 1.19 at 12; the pulse bench's third burst there 1.06 Vpp at W=11. More energy at tt with W} 3320 -30 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=MUD1[1:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 130 0 0 {name=l127 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3180 100 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 70 0 0 {name=l129 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3220 100 0 0 {name=l130 sig_type=std_logic lab=VDD}
-T {cell 1 dummy on OUTN: W=5.5, half width, source tied to drain, gate at VDD: the drain area and overlap of one W=11 drain, no leakage path (R14)} 3320 90 0 0 0.18 0.18 {}
+T {cell 1 dummy on OUTN: W=6, half width, source tied to drain, gate at VDD: the drain area and overlap of one W=12 drain, no leakage path (R14)} 3320 90 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 220 0 0 {name=MUNP1[1:0] L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 190 0 0 {name=l131 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3180 220 0 1 {name=l132 sig_type=std_logic lab=gnp}
@@ -260,13 +260,13 @@ C {lab_pin.sym} 4780 -140 0 1 {name=l154 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 4820 -110 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 -140 0 0 {name=l156 sig_type=std_logic lab=VSS}
 T {cell 2 dummy S5 inputs, NMOS half} 4920 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -20 0 0 {name=MUP2[3:0] L=0.15 W=11 nf=1 mult=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -20 0 0 {name=MUP2[3:0] L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 10 0 0 {name=l157 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 4780 -20 0 1 {name=l158 sig_type=std_logic lab=pg2}
 C {lab_pin.sym} 4820 -50 0 0 {name=l159 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 -20 0 0 {name=l160 sig_type=std_logic lab=VDD}
-T {cell 2 unit PMOS on OUTN (even cell), W=11, 4 units} 4920 -30 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 100 0 0 {name=MUD2[3:0] L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cell 2 unit PMOS on OUTN (even cell), W=12, 4 units} 4920 -30 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 100 0 0 {name=MUD2[3:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 130 0 0 {name=l161 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 4780 100 0 1 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 70 0 0 {name=l163 sig_type=std_logic lab=OUTP}
@@ -300,13 +300,13 @@ C {lab_pin.sym} 6380 -380 0 1 {name=l180 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 6420 -350 0 0 {name=l181 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6420 -380 0 0 {name=l182 sig_type=std_logic lab=VSS}
 T {cell 3 S5 pull-down} 6520 -390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6400 -20 0 0 {name=MUP3[5:0] L=0.15 W=11 nf=1 mult=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 -20 0 0 {name=MUP3[5:0] L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 10 0 0 {name=l183 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 6380 -20 0 1 {name=l184 sig_type=std_logic lab=pg3}
 C {lab_pin.sym} 6420 -50 0 0 {name=l185 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6420 -20 0 0 {name=l186 sig_type=std_logic lab=VDD}
-T {cell 3 unit PMOS on OUTP, W=11, 6 units (the peak lobe)} 6520 -30 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6400 100 0 0 {name=MUD3[5:0] L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cell 3 unit PMOS on OUTP, W=12, 6 units (the peak lobe)} 6520 -30 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 100 0 0 {name=MUD3[5:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 130 0 0 {name=l187 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 6380 100 0 1 {name=l188 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6420 70 0 0 {name=l189 sig_type=std_logic lab=OUTN}
@@ -352,13 +352,13 @@ C {lab_pin.sym} 3180 1160 0 1 {name=l214 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 3220 1190 0 0 {name=l215 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 1160 0 0 {name=l216 sig_type=std_logic lab=VSS}
 T {cell 4 dummy S5 inputs, NMOS half} 3320 1150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1280 0 0 {name=MUP4[3:0] L=0.15 W=11 nf=1 mult=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1280 0 0 {name=MUP4[3:0] L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1310 0 0 {name=l217 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3180 1280 0 1 {name=l218 sig_type=std_logic lab=pg4}
 C {lab_pin.sym} 3220 1250 0 0 {name=l219 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 1280 0 0 {name=l220 sig_type=std_logic lab=VDD}
-T {cell 4 unit PMOS on OUTN, W=11, 4 units} 3320 1270 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MUD4[3:0] L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cell 4 unit PMOS on OUTN, W=12, 4 units} 3320 1270 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MUD4[3:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1430 0 0 {name=l221 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3180 1400 0 1 {name=l222 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 1370 0 0 {name=l223 sig_type=std_logic lab=OUTP}
@@ -404,13 +404,13 @@ C {lab_pin.sym} 4780 1160 0 1 {name=l248 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 4820 1190 0 0 {name=l249 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 1160 0 0 {name=l250 sig_type=std_logic lab=VSS}
 T {cell 5 dummy S5 inputs, NMOS half} 4920 1150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 1280 0 0 {name=MUP5[1:0] L=0.15 W=11 nf=1 mult=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 1280 0 0 {name=MUP5[1:0] L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 1310 0 0 {name=l251 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 4780 1280 0 1 {name=l252 sig_type=std_logic lab=pg5}
 C {lab_pin.sym} 4820 1250 0 0 {name=l253 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 1280 0 0 {name=l254 sig_type=std_logic lab=VDD}
-T {cell 5 unit PMOS on OUTP, W=11, 2 units} 4920 1270 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 1400 0 0 {name=MUD5[1:0] L=0.15 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cell 5 unit PMOS on OUTP, W=12, 2 units} 4920 1270 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 1400 0 0 {name=MUD5[1:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 1430 0 0 {name=l255 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 4780 1400 0 1 {name=l256 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 1370 0 0 {name=l257 sig_type=std_logic lab=OUTN}
