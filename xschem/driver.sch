@@ -213,7 +213,7 @@ C {lab_pin.sym} 3220 10 0 0 {name=l123 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3180 -20 0 1 {name=l124 sig_type=std_logic lab=pg1}
 C {lab_pin.sym} 3220 -50 0 0 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 -20 0 0 {name=l126 sig_type=std_logic lab=VDD}
-T {cell 1 unit PMOS on OUTP, W=12 (2 units, lobe weight; 2, 4, 6, 4, 2 units): the slow_cold swing follows the gate width there, which the leg overlap and gate width rows bound, so the swing margin comes from the unit: first burst at slow_cold, code 5 (quick runs of the macro) 1.05 Vpp at W=10, 1.15 at 11.5, 1.19 at 12; the pulse bench's third burst there 1.06 Vpp at W=11. More energy at tt with W} 3320 -30 0 0 0.18 0.18 {}
+T {cell 1 unit PMOS on OUTP, W=12 (2 units, lobe weight; 2, 4, 6, 4, 2 units): the slow_cold swing follows the gate width there, which the leg overlap and gate width rows bound, so the swing margin comes from the unit: first burst at slow_cold, code 5 (quick runs of the macro) 1.05 Vpp at W=10, 1.15 at 11.5, 1.19 at 12; the pulse bench's third burst there 1.06 Vpp at W=11 and 1.12 at W=12, where tt takes 16.1 pJ (15.2 at W=10)} 3320 -30 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=MUD1[1:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 130 0 0 {name=l127 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3180 100 0 1 {name=l128 sig_type=std_logic lab=VDD}
