@@ -5,7 +5,7 @@ The project's own record of the design review: the review of the plan (R1 to R10
 the first cut (R11 to R19; the architecture's section "The first cut, reviewed"), and the cases of
 the second review. One row a finding: the failing case, its severity, what was built for it (or
 why nothing was), the test or run that covers it, and its state. "Whole run" is the whole
-``signoff run signoff/uwb_tx.toml`` of 2026-12-23 (02:26) that README.md names; every figure here is from
+``signoff run signoff/uwb_tx.toml`` of 2026-12-23 (06:50) that README.md names; every figure here is from
 the schematic (no block is drawn yet). What is still open stands in ``signoff/pending`` too.
 
 Severity: *high* breaks a binding row of the specification at some corner; *medium* breaks a
@@ -28,7 +28,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        the starve devices the same at every code
      - delay bench rows trim_step_min and trim_step_max (every corner); ``make trim-sweep``
        (doc/trim_sweep.md)
-     - open: steps 3.4 to 9.4 % over the corners (whole run); trim_step_min and trim_step_max in pending
+     - met at the five corners: steps 5.03 to 7.57 % (whole run); missed at two crossings (4.93 % at ss with res and cap low, 8.04 % at sf 1.98 V -40 C; pending: crossings); ``make trim-sweep`` rerun on this cut but for tt (R19)
    * - R2
      - trim search at the wrong passive corner, or at the corner's V and T
      - high
@@ -42,7 +42,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - high
      - driver sized at slow_hot: five balanced stages at fan-out 2, unit PMOS 10 um, 2-4-6-4-2 units
      - row swing at every corner (schematic; extracted after the layout)
-     - met on the schematic: 0.98 Vpp at slow_cold, 1.23 at slow_hot, 1.70 at tt (whole run); extracted figure waits for the layout
+     - met on the schematic: 1.02 Vpp at slow_cold, 1.21 at slow_hot, 1.71 at tt (whole run; unit PMOS 12 um); extracted figure waits for the layout
    * - R4
      - burst charge through the bond wires; a second trigger
      - high
@@ -63,13 +63,13 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - high
      - EN one-shot boost; RDY after the boost; settle_ns taken on a whole starve device's current
      - startup bench rows startup_enable and startup_ramp at every corner; pulse first_ratio
-     - met: settle_ns 131 to 255 ns, ramp_ratio 1.000, first_ratio 0.94 to 1.06 at every corner; the 150 ns budget is missed at four corners, and the rail overshoots to about 1.6 V before settling (pending: startup_budget, trim_code_low)
+     - met: settle_ns 126 to 222 ns, ramp_ratio 1.000, first_ratio 0.99 to 1.04 at every corner; the rail's start-up overshoot is down to under 10 mV 350 ns after EN (case 3); the 150 ns budget is missed at four corners (pending: startup_budget)
    * - R7
      - mismatch split over its target
      - high
      - starve devices of 144 and 368 um on a shallow starve (s = 0.10); the rail's mismatch is the open part (R17)
      - row spread (30 samples at tt)
-     - open: spread 4.60 % (pending: spread), see R17
+     - open: spread 4.47 % (pending: spread), see R17
    * - R8
      - planted fault 1 would not fail the idle row
      - medium
@@ -89,20 +89,20 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - one pulse bench per corner with a bisection search; delay and drift split so a fault reruns
        the shorter one; runs that power up use a free time step until the trigger
      - doc/ci_time.md
-     - recorded (doc/ci_time.md); with the mended time step (case 2) the whole run took 40 minutes on 8 cores shared with other work
+     - recorded (doc/ci_time.md): with the mended time step (case 2) the whole run takes about 40 minutes on 8 cores, over the 30-minute aim
    * - R11
      - at ss the impulses die in the predriver: 0.08 Vpp
      - high
      - five stages per cell and per leg, balanced, fan-out 2, sized at slow_hot; the first stage
        ratioed for a 1.5 V input on VDD
      - delay bench rows gate_swing, gate_width at every corner; row swing
-     - met for the swing (every corner, 1.04 Vpp at slow_cold); gate_swing 102 to 105 % at every corner; gate_width 4.7 to 9.2 % except 13.6 % at fast_cold (pending)
+     - met: swing at every corner (1.02 Vpp at slow_cold); gate_swing 102 to 105 %, gate_width 1.0 to 9.8 % at every corner (the impulse former's end per cell and a slightly skewed S3; doc/failures.md); over the row at three crossings (pending: crossings)
    * - R12
      - at fast_hot the two legs overlap: a malformed burst
      - high
      - the leg OR built from the cells' own first stages, through the same stages as the PU path
      - delay bench row leg_overlap at every corner; rows function, swing and peak at fast_hot
-     - met: leg_overlap 0 to 1.3 ps at every corner; five lobes everywhere
+     - met: leg_overlap 0 to 1.8 ps at every corner; five lobes everywhere; 18.7 ps at ff 1.62 V 85 C on the earlier cut (pending: crossings)
    * - R13
      - the line follows its inverters: frequency drifts with supply; the fast process uses the
        last code
@@ -110,14 +110,14 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - the timing blocks on a rail regulated inside gm_bias (about 1.50 V); the line's starve depth
        set for temperature on that rail
      - drift bench rows supply_drift and temp_drift at every corner; rail bench rows
-     - met: peak 3.51 to 3.75 GHz, supply drift 2.3 to 4.7 % (first cut 20 %), temperature drift 0.9 to 2.5 %
+     - met: peak 3.63 to 3.85 GHz, supply drift 3.0 to 4.4 % (first cut 20 %), temperature drift 1.4 to 2.9 %; temp_drift 5.9 % and peak 3.345 GHz at sf 1.98 V -40 C (pending: crossings)
    * - R14
      - bridge leakage and bias current at fast_hot break the project's EN-low and idle rows
      - medium
      - non-conducting bridge dummies (source tied to drain)
      - modes bench rows mode_en_fall_trig_low_current, mode_en_fall_mid_current,
        mode_early_current at every corner
-     - EN-low rows met at every corner (15.7 uA at fast_hot against 26.7 uA before)
+     - EN-low rows met at every corner (17.2 uA at fast_hot with the 12 um unit PMOS; 26.7 uA before the dummy fix)
    * - R15
      - a band edge at DC voids every figure of a corner
      - low
@@ -131,7 +131,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - the supply term taken out by the regulated rail (stability shown by the rail bench);
        drift measured by the drift bench at codes 0, 4 and 7 at each corner's process
      - drift bench rows supply_drift and temp_drift; rail bench row rail_stability
-     - met: supply_drift and temp_drift at every corner; rail_stability 78 to 94 deg at every corner (the fast_hot reading was a limit cycle through the rail comparator, mended; doc/failures.md)
+     - met: supply_drift and temp_drift at every corner; rail_stability 87 to 104 deg at every corner (the fast_hot reading was a limit cycle through the rail comparator, mended; doc/failures.md); the rail level leaves 1.45 to 1.55 V at three crossings and the regulator is in dropout at a fourth (pending: crossings)
    * - R17
      - once the line follows its bias, the bias core's mismatch breaks the spread
      - high
@@ -139,19 +139,19 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        W=8 L=2 and its VBN/VBP diodes as 4 x 4 stacks (starve current sigma 17 to 7.7 %, rail 2.6 to
        1.6 %); the rail (d ln tau / d ln VDDT = -2.1) now dominates
      - row spread; startup bench with 30 samples (final_ua, rail_v)
-     - open: spread 4.60 % after three recorded attempts (pending: spread; doc/failures.md)
+     - open: spread 4.47 % after three recorded attempts and the fourth cut's regulator (pending: spread; doc/failures.md)
    * - R18
      - fast_hot idle stays over the project's 50 uA row after the dummy fix
      - medium
-     - the fast_hot limit cycle of the rail removed; the timing switches' leakage cut (standard Vt)
+     - the fast_hot limit cycle of the rail removed; the timing switches' leakage cut (standard Vt); the boost timer shortened so the boost is over before the row's window at slow_cold; the rail sink's bleed and the RDY replica cut; the re-split of the bias (about 22 uA at tt) not built
      - modes bench row mode_early_current; rail bench bias_ua
-     - open: mode_early_current 118 uA at slow_cold (inside the start-up) and 65.2 uA at fast_hot; 36.8 to 41.2 uA elsewhere (pending)
+     - open: mode_early_current 65.0 uA at fast_hot, the enabled idle there (gm_bias and the line about 43 uA, bridge leakage about 13 uA); 35.0 to 46.1 uA at the other corners (pending; doc/failures.md)
    * - R19
      - the trim span is short by a code
      - medium
      - graded gate-capacitor trim (smaller spread over the cap corners than MIM); not closed
      - pulse bench rows trim_code_low and trim_code_high at every corner; ``make trim-sweep``
-     - open: the search lands on 5 at ss, 3 at tt and 0 at ff: the span fits, but the search at 350 ns sees the rail's start-up overshoot (pending: trim_code_low); ``make trim-sweep`` not rerun on this cut
+     - met: the search lands on 6 at ss, 4 at tt and 1 at ff (whole run), with no code to spare at either end; ``make trim-sweep`` on this cut (doc/trim_sweep.md, run beside the whole run at lower priority) gave slow_hot and fast_cold and no tau at tt (that run's folder was emptied by the next one, so its cause was not read; the whole run's delay bench at tt, the same point, gives every code)
    * - case 1
      - the ringing window stopped at TRIG's rising edge, so output after it escaped the ringing and
        lobe rows
@@ -174,7 +174,6 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        the trim search at 350 ns sees a line about 8 % fast and bursts 150 ns apart differ by 10 %
        in peak
      - medium
-     - not fixed
-     - tt pulse bench deck rerun with the rail probed (doc/failures.md); rows trim_code_low,
-       mode_early_current
-     - open (pending: trim_code_low, mode_early_current)
+     - gm_bias's loop on 32 pass units and a 1 uA tail (its pass gate follows the end of the boost), an 8-unit sink, the capacitive divider matched to the resistive one (doc/failures.md)
+     - startup bench rail_settle_ns; pulse bench rows trim_code_low and trim_code_high; scratch start-up decks at four corners (doc/failures.md)
+     - handled: 350 ns after EN the rail is 6 mV high at tt, 7 mV at ff -40 C, 9 mV at ff 85 C and 4 to 14 mV low at ss (scratch start-up decks; 45 mV high at tt before); trim codes 4, 6, 6, 1, 1 at the five corners (whole run)

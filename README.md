@@ -8,13 +8,15 @@ by the size of its H-bridge cell, build the envelope (the multicycle pulse forme
 xschem leaf cells of SKY130 1.8 V transistors and kit passives under a hand-written SPICE top level;
 there is no logic block.
 
-State: third cut (the corners). The timing blocks run from a rail that gm_bias regulates; the
-delay line has standard-Vt switches on a shallow starve, flat over supply and temperature; the whole
-transmitter makes its five-lobe burst at the five corners on the schematic, and every tap, trim
-step, drift, overlap and rail-loop row holds there. What is not met yet (the mismatch spread, the
-fast corners' trim code, the impulse width at tt, the gate width at fast_cold, the current after
-early triggers at slow_cold and fast_hot, and the model, layout and datasheet) stands in
-`signoff/pending` with its figures; the results below name the run that made them.
+State: fourth cut (the corners). The timing blocks run from a rail that gm_bias regulates (its
+loop reworked so that the rail no longer overshoots after the start-up boost); the delay line has
+standard-Vt switches on a shallow starve, flat over supply and temperature; the impulse former ends
+each impulse against its own tap. The whole transmitter makes its five-lobe burst at the five
+corners on the schematic, and every tap, trim step and code, drift, impulse and gate width,
+overlap, rail and mode row holds there but one. What is not met yet (the mismatch spread, the
+enabled idle current at fast_hot, the crossings outside CI, and the model, the driver's layout and
+the datasheet) stands in `signoff/pending` with its figures; the results below name the run that
+made them.
 
 ## Block diagram
 
@@ -47,67 +49,68 @@ path). At rest, and with EN low, every PU line is low and both legs of every cel
 ## Results (schematic, five corners)
 
 Every figure below is from the schematic (no block is drawn yet), from the whole `signoff run
-signoff/uwb_tx.toml` made on 2026-12-23 (02:26 to 03:06; it ended SIGNOFF FAIL because the pending
-list was rewritten from it afterwards). The table is the output of `tools/results_table.py` on that
-run's `build/signoff/uwb_tx/spec/values.csv`; the limits are the specification's (swing to
-model_swing and the stretch rows band_lo, band_hi, energy_stretch) and the project's own (the
-rest). A dash is a row held at tt alone; "no value" a row without a bench yet or a statistic
-(spread) printed under tt.
+signoff/uwb_tx.toml` made on 2026-12-23 (06:50 to 07:39; it ended SIGNOFF FAIL because the pending
+list was rewritten from it afterwards: three of its rows were met and left the list). The table is
+the output of `tools/results_table.py` on that run's `build/signoff/uwb_tx/spec/values.csv`; the
+limits are the specification's (swing to model_swing and the stretch rows band_lo, band_hi,
+energy_stretch) and the project's own (the rest). A dash is a row held at tt alone; "no value" a row
+without a bench yet or a statistic (spread) printed under tt.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| swing | >= 0.8 V | 1.638 | 1.037 | 1.202 | 2.113 | 2.043 |
-| peak | 3.4 to 4.6 GHz | 3.686 | 3.591 | 3.514 | 3.752 | 3.694 |
-| spread | <= 0.016667 | 0.04596 | no value | no value | no value | no value |
-| energy | <= 20 pJ | 15.24 | - | - | - | - |
-| idle | <= 50 uA | 35.03 | - | - | - | - |
-| first_pulse | >= 0.9 | 1.057 | 1.039 | 0.9398 | 0.994 | 1.018 |
-| ringing | <= 10 % | 1.033e-05 | 5.978e-06 | 2.03e-05 | 4.761e-06 | 0.001088 |
+| swing | >= 0.8 V | 1.712 | 1.021 | 1.206 | 2.282 | 2.143 |
+| peak | 3.4 to 4.6 GHz | 3.847 | 3.675 | 3.629 | 3.826 | 3.772 |
+| spread | <= 0.016667 | 0.04469 | no value | no value | no value | no value |
+| energy | <= 20 pJ | 15.05 | - | - | - | - |
+| idle | <= 50 uA | 31.06 | - | - | - | - |
+| first_pulse | >= 0.9 | 1.029 | 1.026 | 1.037 | 0.9934 | 1.014 |
+| ringing | <= 10 % | 1.117e-05 | 6.476e-06 | 2.233e-05 | 4.981e-06 | 0.001233 |
 | function_tt | 5 to 5 | 5 | - | - | - | - |
 | function | 5 to 5 | 5 | 5 | 5 | 5 | 5 |
-| startup_enable | <= 300 ns | 207.8 | 235.8 | 169.9 | 255.2 | 130.8 |
+| startup_enable | <= 300 ns | 212.6 | 222.3 | 157.7 | 218.9 | 125.6 |
 | startup_ramp | 0.95 to 1.05 | 1 | 1 | 1 | 1 | 1 |
 | model_swing | <= 10 % | no value | no value | no value | no value | no value |
-| band_lo | >= 3.1 GHz (stretch) | 2.346 | 2.274 | 2.238 | 2.395 | 2.37 |
-| band_hi | <= 10.6 GHz (stretch) | 5.132 | 5.027 | 4.912 | 5.207 | 5.127 |
-| energy_stretch | <= 12 pJ (stretch) | 15.24 | - | - | - | - |
-| tap_skew | <= 4 % | 2.392 | 2.977 | 2.52 | 2.328 | 2.278 |
-| tap_skew_codes | <= 4 % | 3.111 | 3.847 | 3.173 | 3.112 | 2.362 |
-| trim_step_min | >= 5 % | 5.205 | 5.062 | 5.127 | 5.202 | 5.164 |
-| trim_step_max | <= 8 % | 7.734 | 7.621 | 7.588 | 7.687 | 7.585 |
-| trim_code_low | >= 1 | 3 | 5 | 5 | 0 | 0 |
-| trim_code_high | <= 6 | 3 | 5 | 5 | 0 | 0 |
-| supply_drift | <= 5 % | 3.271 | 4.725 | 4.725 | 2.296 | 2.296 |
-| temp_drift | <= 4 % | 0.882 | 1.322 | 1.322 | 2.46 | 2.46 |
-| impulse_width | <= 5 ps | 7.272 | - | - | - | - |
-| gate_swing | >= 90 % | 103 | 105.3 | 103.5 | 102.5 | 101.8 |
-| gate_width | <= 10 % | 4.665 | 8.372 | 7.777 | 13.6 | 9.216 |
-| leg_overlap | <= 10 ps | 0 | 0.5 | 1.3 | 0 | 0 |
-| rail_stability | >= 45 deg | 77.97 | 94.17 | 83.89 | 77.69 | 78.18 |
-| rail_level | 1.45 to 1.55 V | 1.514 | 1.542 | 1.492 | 1.53 | 1.5 |
-| rail_droop | <= 40 mV | 26.67 | 21 | 17.61 | 38.38 | 32.75 |
+| band_lo | >= 3.1 GHz (stretch) | 2.484 | 2.373 | 2.349 | 2.467 | 2.452 |
+| band_hi | <= 10.6 GHz (stretch) | 5.318 | 5.092 | 5.047 | 5.27 | 5.203 |
+| energy_stretch | <= 12 pJ (stretch) | 15.05 | - | - | - | - |
+| tap_skew | <= 4 % | 2.489 | 3.07 | 2.653 | 2.348 | 2.279 |
+| tap_skew_codes | <= 4 % | 3.208 | 3.992 | 3.314 | 3.173 | 2.412 |
+| trim_step_min | >= 5 % | 5.173 | 5.029 | 5.153 | 5.25 | 5.304 |
+| trim_step_max | <= 8 % | 7.572 | 7.522 | 7.522 | 7.566 | 7.521 |
+| trim_code_low | >= 1 | 4 | 6 | 6 | 1 | 1 |
+| trim_code_high | <= 6 | 4 | 6 | 6 | 1 | 1 |
+| supply_drift | <= 5 % | 3.511 | 4.369 | 4.369 | 2.961 | 2.961 |
+| temp_drift | <= 4 % | 1.424 | 1.734 | 1.734 | 2.916 | 2.916 |
+| impulse_width | <= 5 ps | 3.048 | - | - | - | - |
+| gate_swing | >= 90 % | 102.9 | 104.8 | 103.3 | 102.4 | 101.8 |
+| gate_width | <= 10 % | 1.007 | 5.516 | 3.462 | 9.819 | 6.024 |
+| leg_overlap | <= 10 ps | 0 | 1.8 | 0 | 0 | 0 |
+| rail_stability | >= 45 deg | 87.6 | 103.7 | 94.17 | 87.3 | 88.19 |
+| rail_level | 1.45 to 1.55 V | 1.513 | 1.539 | 1.492 | 1.528 | 1.498 |
+| rail_droop | <= 40 mV | 26.72 | 21.05 | 17.64 | 38.44 | 32.8 |
 | mode_en_rise_trig_high | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | mode_slow_edge | 5 to 5 | 5 | 5 | 5 | 5 | 5 |
 | mode_en_fall_trig_low | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| mode_en_fall_trig_low_current | <= 20 uA | 0.4171 | 0.4646 | 0.4091 | 0.7095 | 15.84 |
+| mode_en_fall_trig_low_current | <= 20 uA | 0.2597 | 0.2152 | 0.2394 | 0.4842 | 17.17 |
 | mode_en_rise_trig_low | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | mode_en_fall_mid | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| mode_en_fall_mid_current | <= 20 uA | 0.4247 | 0.3473 | 0.3271 | 0.4168 | 15.85 |
+| mode_en_fall_mid_current | <= 20 uA | 0.2887 | 0.1976 | 0.218 | 0.2832 | 17.19 |
 | mode_trig20 | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | mode_trig50 | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | mode_trig150 | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| mode_early_current | <= 50 uA | 38.01 | 118 | 36.81 | 41.16 | 65.21 |
+| mode_early_current | <= 50 uA | 36.54 | 46.07 | 34.97 | 38.98 | 65.03 |
 
 Netlists judged: schematic.
 
 Met at every corner: swing, peak, first pulse, ringing, function, start-up, the tap skew, trim
-steps and drift, gate swing and leg overlap, the rail's loop, level and droop, and every mode row
-but the current after early triggers. Open, with their figures and reasons in `signoff/pending`: the
-mismatch spread (4.6 %, met by the first cut), the trim code at the fast corners (the search runs
-while the rail still settles from its start-up overshoot), the impulse width at tt, the gate width
-at fast_cold, the current after early triggers at slow_cold and fast_hot, and the model, the
-driver's layout and the datasheet. The crossings run outside CI (doc/crossings.md) was made on the
-previous cut and not rerun.
+steps, trim codes (4 at tt, 6 at ss, 1 at ff: no code to spare) and drift, impulse width, gate swing,
+gate width and leg overlap, the rail's loop, level and droop, and every mode row but the current
+after early triggers at fast_hot. Open, with their figures and reasons in `signoff/pending`: the
+mismatch spread (4.47 %, met by the first cut), the current after early triggers at fast_hot
+(65.0 uA, the enabled idle current there), and the model, the driver's layout and the datasheet.
+The crossings outside CI were run on the cut before this one's gm_bias, impulse former and driver
+(doc/failures.md, section Fourth cut; several rows missed there); `make crossings` was not rerun,
+and doc/crossings.md is still the run of 2026-12-22.
 
 ![third burst at tt and its spectrum](doc/img/pulse_tt.png)
 

@@ -460,3 +460,117 @@ drc,lvs,pex,spec,faults` there (extracted, capacitance only).
 - Tool trap: in Magic's extraction a dummy whose drain and source are the same net carries that
   net's whole diffusion area as its source area (OUTP 103 um2 against 52 um2 drawn); about 40 mV
   of swing at slow_hot.
+
+## Fourth cut (corners): failures met on 2026-12-23
+Figures from `signoff sim signoff/uwb_tx.toml BENCH --corner C` runs of the benches named
+(schematic), and from scratch start-up decks (the startup bench's copy a, gm_bias with the delay line
+and the 20 pF rail, one ngspice run a corner, the corner's kit header) where a note says so.
+
+### gm_bias: the rail overshot after the start-up boost (mended)
+- Failed: the trim search landed on code 0 at the fast corners (whole run of 2026-12-23 02:26); in
+  the scratch start-up deck at tt the rail rose to 1.615 V at 200 ns and was 45 mV high 350 ns after
+  EN (1.514 V settled).
+- Cause: three parts. (1) The pass gate node GB carried 65 gates on a 0.35 uA diode current: when
+  the boost ended the pass current decayed with an e-fold of about 30 ns while the sink side fell at
+  once, about 3 pC too much into the rail. (2) While boosted the loop regulated about 3 % high: with a
+  large tail the load is negligible, and the pass/sink ratio 64/24 sets the pair's current ratio.
+  (3) The capacitive divider sat about 0.5 % off the resistive ratio, so FB read low for the
+  divider's RC (about 160 ns) after every fast move.
+- Fix: 32 pass units on a 1 uA tail (MET W=1.5 L=8), an 8-unit sink, 3 boost units, the divider at
+  25.02/47 and CFB W=L=9.75 (9.6 and 9.9 tried at tt and ff -40 C). Scratch start-up deck, 350 ns
+  after EN: +1 mV at tt (was +45), +7 mV at ff -40 C (+20), -4 mV at ss -40 C (+27); pulse bench trim
+  codes 4 at tt, 6 at slow_cold, 1 at fast_cold (were 3, 5 and 0).
+- Tried and dropped (scratch start-up decks at tt, ss -40 C, ss 85 C and ff 85 C): a grid of 24, 32
+  and 48 pass units, 6, 8 and 12 sink units, 1.5 and 2 tail units and 2 to 4 boost units, none
+  better than about 13 mV at 350 ns over the four corners; 12 or 16 pass units (no overshoot, but
+  RDY past 250 ns at tt); no tail boost at all (RDY at 383 ns at tt).
+
+### gm_bias: the boost still on in the modes bench's current window at slow_cold (mended)
+- Failed: mode_early_current 118 uA at slow_cold (whole run of 02:26), 113.9 uA with the new
+  regulator (modes bench).
+- Cause: the boost timer ran 215 ns after EN at ss -40 C (its MOS cap is discharged by a contract
+  nfet on VBN, whose current is lowest there), into the row's window, EN + 200 to 240 ns.
+- Fix: timer cap W=16 (boost over 185 ns after EN at ss -40 C); a W=3 charger, so the rail is up
+  before the shorter boost ends, stopped by the rail comparator at 80 % of the level (its tap five
+  units above FB), so the stronger charger does not overshoot: 46.1 uA at slow_cold (modes bench).
+  With both fixes the scratch start-up deck reads, 350 ns after EN: +6 mV at tt, +7 mV at ff -40 C,
+  +9 mV at ff 85 C, -4 mV at ss -40 C, -14 mV at ss 85 C.
+  A shorter timer alone (W=14 or 10) left the rail 30 to 60 mV low 350 ns after EN at ss -40 C; the
+  W=3 charger with the tap at 87 % overshot 12 mV at tt and 16 mV at ff 85 C.
+
+### gm_bias: idle current at fast_hot (open, design review R18)
+- Failed: mode_early_current 63.5 uA at fast_hot (modes bench, this cut; limit 50 uA). The supply
+  current there is flat from 170 to 250 ns after the burst at EN + 150 ns: it is the enabled idle
+  current, not a recovery as the note of the third cut read it.
+- Cause: at ff and 85 C gm_bias and the delay line draw 42.7 uA (scratch start-up deck: about 27 uA
+  in the bias core and its branches, 16 uA through the pass, of it 8.5 uA the sink's bleed); the
+  held-off bridge PMOS (18 units of 10 um) leak about 11 uA (EN-low current 15.7 uA, modes bench);
+  the rest is the other blocks.
+- Tried: the RDY replica at a quarter of its current (kept: 3.1 to 0.8 uA at tt); a 4-unit sink
+  (-5.7 uA at ff 85 C, but the rail 2 % higher and 50 mV low 350 ns after EN at ss 85 C: dropped);
+  the bridge PMOS as the kit's high-Vt device (scratch pulse decks at code 4, 340 ns: -8 uA of idle
+  at ff 85 C, but the first burst at ss 85 C fell from 1.24 to 0.96 Vpp: dropped).
+- Fix: not made. The architecture's re-split (bias about 22 uA at tt) halves the core and its
+  branches, which moves the bias diodes, the start-up and the rail's mismatch; listed in
+  `signoff/pending`.
+
+### Crossings on the cut before the fourth cut's gm_bias (commit 81edaa3), 2026-12-23
+Each crossing of tools/crossings.py run once, one at a time, `signoff sim
+crossings/uwb_tx_crossings.toml startup rail delay pulse --corner C [--at vdd=1.62] -j 2` (schematic,
+04:49 to 05:52). Every crossing now makes five lobes (the no-burst, 34-lobe and sf trim-search
+failures of 2026-12-22 are gone); the misses below remain.
+- delay_line, trim steps at the slow-nfet crossings: trim_step_min 4.93 % at ss with res and cap
+  low (code 0 to 1), trim_step_max 8.04 % at sf 1.98 V -40 C (code 6 to 7). Cause: the bit-0 step
+  moves 1.17 times between them, mostly through the rising (PMOS) stage's load sensitivity (3.0
+  against 4.1 %, stage decks); no bit-0 size holds both; with the rail held near 1.52 V in a deck
+  copy the steps were 4.90 and 8.22 %, so the rail is not the cause. Fix: not made (bit-0 on the T
+  nodes alone narrowed the spread to 1.11 in decks; bits 1, 2 and the range would need regrading).
+- delay_line, temperature drift at sf: temp_drift 5.90 % at sf 1.98 V -40 C (drift bench; tau +5.9 %
+  at -40 C), and the peak there 3.345 GHz (limit 3.4). Cause: at slow nfet the falling-edge switch
+  MNB no longer speeds up cold (stage B +1.0 % from 27 to -40 C against stage A's +10.3 %). Fix:
+  not made.
+- gm_bias, rail level over the crossings: 1.400 V at ff with res and cap high and at sf 1.62 V
+  85 C, 1.621 V at fs 1.98 V -40 C (rail bench; limit 1.45 to 1.55 V), and in dropout at ss with
+  res and cap low (1.62 V supply, rail 1.575 V, pass gate fully on; the rail bench's AC run finds no
+  crossover). Cause: the rail is 1.9 x VREF and VREF, an nfet diode on a pfet-mirrored current,
+  spans 0.717 to 0.832 V over the crossings (0.776 V at tt): the rail's spread is the reference's,
+  not the loop's. Fix: not made; a reference that does not follow the nfet against pfet balance is
+  needed (also for the spread row).
+- gm_bias, start-up at sf 1.98 V -40 C: startup_enable 324.6 ns, idle 64.4 uA (the boost still on
+  in the idle window). Fix: not made on that cut.
+- impulse path at the crossings: impulse_width 6.2 to 11.8 ps, gate_width 12.9 to 13.9 % at ff
+  1.62 V 85 C, ff with res and cap high and sf 1.98 V -40 C, leg_overlap 18.7 ps at ff 1.62 V 85 C
+  (delay bench). Energy 20.24 pJ at ff with res and cap high (limit 20).
+
+### impulse_former and driver: impulse width at tt and gate width at fast_cold (mended)
+Figures from the delay and pulse benches at the five corners on the sheets of this cut's impulse
+path with the third cut's gm_bias (schematic).
+- Failed: impulse_width 7.27 ps at tt, gate_width 13.6 % at fast_cold (whole run of 02:26).
+- Cause: each impulse follows its own tap, and the line's taps are not equal (T1 about 2.5 % short,
+  T4 about 2.2 % long at every corner; impulse 5 ended about 4 ps early, T5's load differing). The
+  driver's first stage (its input at the 1.5 V rail on a 1.62 to 1.98 V supply) narrows the gate
+  pulse at 1.98 V (about 6 ps at fast_cold) and widens it at 1.62 V (7 to 10 ps at slow_cold), the
+  reverse of what the third cut's note read.
+- Fix: one end-of-impulse pull-down a cell, each sized against its tap (MXD1..5 = 7.05, 7.75, 8.4,
+  9.1, 6.45 um, were all 8), the PU pull-down MBN 5.1 um (was 4.8), stage S3 9.85/4.12 (slight skew,
+  +2 % gate width at every corner): impulse_width 3.67 ps at tt, gate_width 2.3 to 9.0 % at the five
+  corners (fast_cold 8.7 %).
+- Tried and dropped: a high-Vt PMOS in stage 1 (11 um: slow_cold +12 to +20 % with 50 ps of leg
+  overlap; 14 um: fast_hot -5 to -14 %); a series cut-off PMOS gated by S3's output with a keeper
+  (slow_cold +26 to +50 %: it turns on two stages after its input falls, about the whole pulse at
+  ss); a 7.5 um stage-1 NMOS (every corner wider); a stage-1 PMOS at L=0.25 or 0.3 (its gate loads
+  PU: fast_hot -4 to -37 %); stages S3 to S5 scaled 1.3 (narrower gates, 1.03 Vpp at slow_cold).
+
+### driver: swing margin at slow_cold (partly mended)
+- Failed: 1.04 Vpp at slow_cold (whole run of 02:26) with no margin for the drawn wiring.
+- Fix: unit PMOS 12 um with 6 um dummies (was 10 and 5): 1.12 Vpp at slow_cold in the pulse bench
+  (11 um gave 1.06); energy at tt rose from 15.2 to 16.1 pJ on the third cut's gm_bias.
+- Open: with roughly the extracted loads added to a copy of the driver netlist (+15 fF on a, c, d,
+  +10 on b, +20 on pg, +30 on gnp, gnn, lp and ln) a driver-only deck at slow_cold swings 0.05 Vpp:
+  the pulse still passes through five stages and can die on the way. A gate pulse started by
+  PU_k's rising edge and ended by PU_(k+1)'s, so that only edges pass through the stages, is the
+  next step; not built.
+- Tool trap: gm_bias.sch lists its pins in another order (... VDDT VDD VSS VDDTS) than its symbol
+  (... VDDT VDDTS VDD VSS); `make netlist` writes the symbol's order (build/netlist/gm_bias.spice),
+  but a copy of the sheet netlisted without its .sym beside it swapped VDD and VSS against the top
+  level and gave false operating points.
