@@ -28,7 +28,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        the starve devices the same at every code
      - delay bench rows trim_step_min and trim_step_max (every corner); ``make trim-sweep``
        (doc/trim_sweep.md)
-     - met at the five corners: steps 5.03 to 7.57 % (whole run); missed at two crossings (4.93 % at ss with res and cap low, 8.04 % at sf 1.98 V -40 C; pending: crossings); ``make trim-sweep`` rerun on this cut but for tt (R19)
+     - met at the five corners: steps 5.03 to 7.57 % (whole run); missed at ss with res and cap low (4.88 %, ``make crossings``; pending: crossings); ``make trim-sweep`` on this cut (doc/trim_sweep.md): steps 5.17 to 7.58 % at tt, slow_hot and fast_cold
    * - R2
      - trim search at the wrong passive corner, or at the corner's V and T
      - high
@@ -96,13 +96,13 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - five stages per cell and per leg, balanced, fan-out 2, sized at slow_hot; the first stage
        ratioed for a 1.5 V input on VDD
      - delay bench rows gate_swing, gate_width at every corner; row swing
-     - met: swing at every corner (1.02 Vpp at slow_cold); gate_swing 102 to 105 %, gate_width 1.0 to 9.8 % at every corner (the impulse former's end per cell and a slightly skewed S3; doc/failures.md); over the row at three crossings (pending: crossings)
+     - met: swing at every corner (1.02 Vpp at slow_cold); gate_swing 102 to 105 %, gate_width 1.0 to 9.8 % at every corner (the impulse former's end per cell and a slightly skewed S3; doc/failures.md); over the row at two crossings (11.5 and 14.5 %, ``make crossings``; pending: crossings)
    * - R12
      - at fast_hot the two legs overlap: a malformed burst
      - high
      - the leg OR built from the cells' own first stages, through the same stages as the PU path
      - delay bench row leg_overlap at every corner; rows function, swing and peak at fast_hot
-     - met: leg_overlap 0 to 1.8 ps at every corner; five lobes everywhere; 18.7 ps at ff 1.62 V 85 C on the earlier cut (pending: crossings)
+     - met: leg_overlap 0 to 1.8 ps at every corner; five lobes everywhere; 12.4 ps at ff 1.62 V 85 C (``make crossings``; pending: crossings)
    * - R13
      - the line follows its inverters: frequency drifts with supply; the fast process uses the
        last code
@@ -110,7 +110,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - the timing blocks on a rail regulated inside gm_bias (about 1.50 V); the line's starve depth
        set for temperature on that rail
      - drift bench rows supply_drift and temp_drift at every corner; rail bench rows
-     - met: peak 3.63 to 3.85 GHz, supply drift 3.0 to 4.4 % (first cut 20 %), temperature drift 1.4 to 2.9 %; temp_drift 5.9 % and peak 3.345 GHz at sf 1.98 V -40 C (pending: crossings)
+     - met: peak 3.63 to 3.85 GHz, supply drift 3.0 to 4.4 % (first cut 20 %), temperature drift 1.4 to 2.9 %; temp_drift 5.9 % at sf 1.98 V -40 C on the earlier cut (the crossings run no drift bench); the peak there 3.43 GHz on this cut (``make crossings``)
    * - R14
      - bridge leakage and bias current at fast_hot break the project's EN-low and idle rows
      - medium
@@ -151,7 +151,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - medium
      - graded gate-capacitor trim (smaller spread over the cap corners than MIM); not closed
      - pulse bench rows trim_code_low and trim_code_high at every corner; ``make trim-sweep``
-     - met: the search lands on 6 at ss, 4 at tt and 1 at ff (whole run), with no code to spare at either end; ``make trim-sweep`` on this cut (doc/trim_sweep.md, run beside the whole run at lower priority) gave slow_hot and fast_cold and no tau at tt (that run's folder was emptied by the next one, so its cause was not read; the whole run's delay bench at tt, the same point, gives every code)
+     - met: the search lands on 6 at ss, 4 at tt and 1 at ff (whole run), with no code to spare at either end; ``make trim-sweep`` on this cut (doc/trim_sweep.md): estimated peaks 3.26 to 5.07 GHz at tt over the codes (a first sweep beside the whole run printed no tau at tt; its folder was emptied by the next run, so the cause was not read)
    * - case 1
      - the ringing window stopped at TRIG's rising edge, so output after it escaped the ringing and
        lobe rows

@@ -108,9 +108,10 @@ gate width and leg overlap, the rail's loop, level and droop, and every mode row
 after early triggers at fast_hot. Open, with their figures and reasons in `signoff/pending`: the
 mismatch spread (4.47 %, met by the first cut), the current after early triggers at fast_hot
 (65.0 uA, the enabled idle current there), and the model, the driver's layout and the datasheet.
-The crossings outside CI were run on the cut before this one's gm_bias, impulse former and driver
-(doc/failures.md, section Fourth cut; several rows missed there); `make crossings` was not rerun,
-and doc/crossings.md is still the run of 2026-12-22.
+The crossings outside CI (`make crossings` on this cut, doc/crossings.md) make five good lobes at
+every crossing but miss the rail level at three crossings (its reference follows the process),
+the regulator's headroom at ss with res and cap low, a trim step, a tap skew, gate widths, an
+overlap, energy and idle at single crossings (signoff/pending, key crossings).
 
 ![third burst at tt and its spectrum](doc/img/pulse_tt.png)
 

@@ -515,6 +515,10 @@ and the 20 pF rail, one ngspice run a corner, the corner's kit header) where a n
   `signoff/pending`.
 
 ### Crossings on the cut before the fourth cut's gm_bias (commit 81edaa3), 2026-12-23
+`make crossings` on the present cut (doc/crossings.md, 08:28 to 08:54) keeps every miss below but
+the sf start-up and idle, trim_step_max at sf, the sf peak (3.43 GHz now) and the trim code at ff
+1.62 V 85 C (1 now); it adds tap_skew_codes 4.15 % at sf 1.98 V -40 C (no drift bench runs there).
+The causes below were found on the earlier cut's runs.
 Each crossing of tools/crossings.py run once, one at a time, `signoff sim
 crossings/uwb_tx_crossings.toml startup rail delay pulse --corner C [--at vdd=1.62] -j 2` (schematic,
 04:49 to 05:52). Every crossing now makes five lobes (the no-burst, 34-lobe and sf trim-search

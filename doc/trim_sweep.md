@@ -7,14 +7,14 @@ bench on the schematic netlists, at each process with its res and cap corner, at
 
 | process (corner) | code | tau (ps) | f0 step from the code below (%) | estimated peak (GHz) |
 |---|---|---|---|---|
-| tt | 0 | run failed (exit 1): a sign-off. Schematic of trig_det, delay_line, gm_bias, impulse_former, driver; runs in build/signoff/uwb_tx.sim.delay/spec | | |
-| tt | 1 | run failed (exit 1): a sign-off. Schematic of trig_det, delay_line, gm_bias, impulse_former, driver; runs in build/signoff/uwb_tx.sim.delay/spec | | |
-| tt | 2 | run failed (exit 1): a sign-off. Schematic of trig_det, delay_line, gm_bias, impulse_former, driver; runs in build/signoff/uwb_tx.sim.delay/spec | | |
-| tt | 3 | run failed (exit 1): a sign-off. Schematic of trig_det, delay_line, gm_bias, impulse_former, driver; runs in build/signoff/uwb_tx.sim.delay/spec | | |
-| tt | 4 | run failed (exit 1): a sign-off. Schematic of trig_det, delay_line, gm_bias, impulse_former, driver; runs in build/signoff/uwb_tx.sim.delay/spec | | |
-| tt | 5 | run failed (exit 1): a sign-off. Schematic of trig_det, delay_line, gm_bias, impulse_former, driver; runs in build/signoff/uwb_tx.sim.delay/spec | | |
-| tt | 6 | run failed (exit 1): a sign-off. Schematic of trig_det, delay_line, gm_bias, impulse_former, driver; runs in build/signoff/uwb_tx.sim.delay/spec | | |
-| tt | 7 | run failed (exit 1): a sign-off. Schematic of trig_det, delay_line, gm_bias, impulse_former, driver; runs in build/signoff/uwb_tx.sim.delay/spec | | |
+| tt | 0 | 141.09 |  | 3.26 |
+| tt | 1 | 134.15 | 5.17 | 3.43 |
+| tt | 2 | 126.77 | 5.82 | 3.63 |
+| tt | 3 | 119.90 | 5.74 | 3.84 |
+| tt | 4 | 111.46 | 7.57 | 4.13 |
+| tt | 5 | 104.66 | 6.50 | 4.40 |
+| tt | 6 | 97.43 | 7.42 | 4.72 |
+| tt | 7 | 90.70 | 7.41 | 5.07 |
 | slow_hot | 0 | 162.67 |  | 2.83 |
 | slow_hot | 1 | 154.68 | 5.17 | 2.97 |
 | slow_hot | 2 | 146.32 | 5.71 | 3.14 |
@@ -32,7 +32,8 @@ bench on the schematic netlists, at each process with its res and cap corner, at
 | fast_cold | 6 | 82.61 | 7.50 | 5.57 |
 | fast_cold | 7 | 76.81 | 7.55 | 5.99 |
 
+- tt: worst tap skew over the codes 3.21 %; rows missed at this point: none
 - slow_hot: worst tap skew over the codes 3.50 %; rows missed at this point: none
 - fast_cold: worst tap skew over the codes 2.70 %; rows missed at this point: none
 
-8 code(s) without a figure.
+0 code(s) without a figure.
