@@ -9,7 +9,8 @@ xschem leaf cells of SKY130 1.8 V transistors and kit passives under a hand-writ
 there is no logic block.
 
 State: fourth cut (the corners). The timing blocks run from a rail that gm_bias regulates (its
-loop reworked so that the rail no longer overshoots after the start-up boost); the delay line has
+loop reworked: the rail's overshoot after the start-up boost is down from about 100 mV to at most
+about 25 mV, and under 10 mV 350 ns after enable); the delay line has
 standard-Vt switches on a shallow starve, flat over supply and temperature; the impulse former ends
 each impulse against its own tap. The whole transmitter makes its five-lobe burst at the five
 corners on the schematic, and every tap, trim step and code, drift, impulse and gate width,
