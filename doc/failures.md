@@ -578,3 +578,33 @@ path with the third cut's gm_bias (schematic).
   (... VDDT VDDTS VDD VSS); `make netlist` writes the symbol's order (build/netlist/gm_bias.spice),
   but a copy of the sheet netlisted without its .sym beside it swapped VDD and VSS against the top
   level and gave false operating points.
+
+## Rail mismatch budget: why the spread row stays open (2026-12-23)
+
+### gm_bias: the timing rail's mismatch, device by device (fifth attempt on the spread row, analysis)
+- Failed: spread 4.47 % (whole run of 2026-12-23 06:50, schematic; limit 1.667 %).
+- Run: scratch decks of gm_bias with the 20 pF rail capacitor and the delay line on the rail, at tt,
+  trigger at code 4 after 400 ns (schematic). Over the same 30 fixed seeds as the spread bench: tap
+  delay sigma/mean 3.18 % with the rail from gm_bias, 0.58 % with the rail from an ideal 1.5 V
+  source (same VBN and VBP): the rail is the whole of the spread. Rail sigma 22.1 mV (1.46 %);
+  d ln tau / d ln VDDT = -2.19 (regression over the seeds); VREF sigma 7.5 mV, FB - VREF (the
+  loop's offset) sigma 10.2 mV.
+- Cause, device by device: a 1 mV source in each device group's gate (a threshold shift) moves the
+  rail by S mV; times the kit's threshold sigma (A_vt / sqrt(W L), A_vt 3.36 mV um nfet, 5.46 lvt
+  nfet, 5.86 pfet, over sqrt(N) for N units) that gives each group's share; their root sum square,
+  22.2 mV, agrees with the 30 seeds. The largest shares: MDB (the pass array's diode, W=1 L=0.5)
+  12.4 mV; MPRF (VREF's current copy) 9.8; MP2 (core pfet diode) 6.9; MPSA and MDA (side A) 6.1 and
+  5.9; MNRF (VREF diode) 5.1; MNSD (sink diode) 5.0; MN1 4.3; MP1 3.9; MEB and MEA 3.5 and 3.4; the
+  32 pass units 2.1. The current-mode loop (diode loads, mirrored x32 onto the rail) refers each
+  mirror's ratio error to its input at about n Ut per unit of relative error, so the small diode
+  loads count in full; VREF sits at its diode's zero-temperature-coefficient density, where its
+  current's error (core and copy) moves it about one to one with a threshold.
+- Tried (scratch, not taken): core K = 16 (16 MN2 units, RS longer), MPRF W=3 L=2, MNRF as a 2 x 2
+  stack of its unit, loads W=2 L=1 and the pair W=8 L=4: 11.3 mV by the same sum, but the rail moved
+  to 1.61 V (loads and pass units at different L change the loop's mirror ratio, and the pass
+  could not be turned down); with the loads and pass units at one L the pass array grows 4 times on
+  GB (its pole near the crossover) and loses its headroom at 1.62 V. Reaching the spread row needs
+  a rail sigma near 7 mV: every share above under about 2.5 mV, i.e. a regulator whose mirror
+  errors are divided by a gain stage ahead of them, and a reference that does not move one to one
+  with its bias current. That is a new regulator and reference, with its start-up, stability and
+  corner runs; not built in this cut. The row stays open in signoff/pending with this budget.
