@@ -14,6 +14,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# Breakpoint spacing of the fine window (ps). Convergence check (doc/ci_time.md, "Breakpoint
+# spacing"): the delay bench's code-4 run at tt, slow_cold and fast_hot gave every tap delay, tau,
+# impulse width and gate width within 0.09 ps and every percentage within 0.09 points of the run
+# at 4 ps, about as close as the runs at 4 and 2 ps were to each other; at 10 and 12 ps the
+# impulse and gate widths moved up to 0.24 ps. Steps after the trigger: 1.3 to 1.4 ps median, 4.3 ps
+# largest.
+FINE_PS = 8
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -49,18 +58,29 @@ def trig_pwl(falls_ns, low_ns=20.0, edge_ns=0.5):
     return pwl(pts)
 
 
-def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves, fine_from_ns=None):
+def bits_of(code):
+    """TRIM2, TRIM1, TRIM0 of a trim code 0..7."""
+    return [(code >> 2) & 1, (code >> 1) & 1, code & 1]
+
+
+def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves, fine_from_ns=None, more=()):
     """Bench body: supply through the package, TRIG and EN through 50 ohm, TRIM through 1 kohm.
 
     With tmax_ps the whole transient is limited to that step. With fine_from_ns instead (tmax_ps
     None), the step is free (at most 1 ns) before that time and fine from it to the end: a
     time-step control source on a resistor that touches nothing of the macro, a pulse train with
-    4 ps rise, top, fall and bottom, puts a breakpoint every 4 ps, and ngspice cuts its step after
-    each breakpoint, so the steps stay near 2 ps at most (fast_cold, code 4 of the delay bench:
-    0.7 ps median, 2.1 ps largest). A zero-width 4 ps train set no usable breakpoints (steps up
-    to 180 ps across the tap edges; doc/failures.md). A power-up before a trigger then costs little.
+    FINE_PS rise, top, fall and bottom, puts a breakpoint every FINE_PS, and ngspice cuts its step
+    after each breakpoint. A zero-width 4 ps train set no usable breakpoints (steps up to 180 ps
+    across the tap edges; doc/failures.md). A power-up before a trigger then costs little, and a
+    run that ends where the events its figures need have ended spends no fine steps after them.
+
+    more: further transients in the same ngspice run, each (code, tstop_ns, wave), with the same
+    stimulus and time-step control; between transients only the trim sources are altered to the
+    next code. The macro is set up once (about 15 s of a run) instead of once a code; each
+    transient still starts from its own operating point at time 0 (EN low), and gives the same
+    waveform as a run of its own (doc/ci_time.md).
     """
-    bits = [(code >> 2) & 1, (code >> 1) & 1, code & 1]
+    bits = bits_of(code)
     lines = [
         "vsup vsup 0 {vdd}",
         "xpk outp outn vddm vssm vsup antp antn package",
@@ -75,22 +95,28 @@ def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves, fine_from_ns=None):
     if fine_from_ns is not None:
         if tmax_ps is not None:
             raise BenchError("give tmax_ps or fine_from_ns, not both")
-        lines += [f"vstp stp 0 pulse(0 1 {fine_from_ns:g}n 4p 4p 4p 16p)", "rstp stp 0 1k"]
-        tran = f"tran 1n {tstop_ns:g}n"
+        lines += [f"vstp stp 0 pulse(0 1 {fine_from_ns:g}n {FINE_PS}p {FINE_PS}p {FINE_PS}p {4 * FINE_PS}p)",
+                  "rstp stp 0 1k"]
+        tran = "tran 1n {}n"
     else:
-        tran = f"tran 1p {tstop_ns:g}n 0 {tmax_ps}p"
+        tran = "tran 1p {}n 0 " + f"{tmax_ps}p"
     lines += [
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
-        tran,
+        tran.format(f"{tstop_ns:g}"),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
         f"wrdata {wave} " + " ".join(saves),
-        ".endc",
-        ".end",
     ]
+    if more:
+        lines.append("let vhi = @vsup[dc]")  # the supply's value, {vdd}, for a trim bit at 1
+    for code_k, tstop_k, wave_k in more:
+        for name, b in zip(("trim2", "trim1", "trim0"), bits_of(code_k)):
+            lines.append(f"alter v{name} dc = " + ("$&vhi" if b else "0"))
+        lines += [tran.format(f"{tstop_k:g}"), f"wrdata {wave_k} " + " ".join(saves)]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
