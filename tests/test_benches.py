@@ -42,6 +42,38 @@ def test_trigger_falls_where_asked():
     assert "310n {vdd}" in text and "310.5n 0" in text and "330n 0" in text and "330.5n {vdd}" in text
 
 
+def test_fine_window_puts_a_breakpoint_every_fine_step():
+    text = mr.stimulus(4, trig="{vdd}", en="{vdd}", tstop_ns=354, tmax_ps=None, wave="w.txt",
+                       saves=["v(antp)"], fine_from_ns=350.5)
+    vstp = [l for l in text.splitlines() if l.startswith("vstp ")]
+    s = mr.FINE_PS
+    assert vstp == [f"vstp stp 0 pulse(0 1 350.5n {s}p {s}p {s}p {4 * s}p)"]
+    assert "tran 1n 354n" in text.splitlines()
+
+
+def test_spread_deck_uses_the_same_fine_step():
+    from pathlib import Path
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "spread.sp").read_text()
+    s = mr.FINE_PS
+    assert f"vstp stp 0 pulse(0 1 350.5n {s}p {s}p {s}p {4 * s}p)" in deck.splitlines()
+
+
+def test_more_transients_alter_the_trim_sources_to_each_code():
+    text = mr.stimulus(0, trig="{vdd}", en="{vdd}", tstop_ns=354, tmax_ps=None, wave="c0.txt",
+                       saves=["v(a)"], fine_from_ns=350.5, more=[(5, 354.5, "c5.txt"), (2, 354, "c2.txt")])
+    lines = text.splitlines()
+    ctl = lines[lines.index(".control"):lines.index(".endc")]
+    trans = [k for k, l in enumerate(ctl) if l.startswith("tran ")]
+    assert [ctl[k] for k in trans] == ["tran 1n 354n", "tran 1n 354.5n", "tran 1n 354n"]
+    assert [l for l in ctl if l.startswith("wrdata")] == ["wrdata c0.txt v(a)", "wrdata c5.txt v(a)", "wrdata c2.txt v(a)"]
+    # before each later transient, the three trim sources take that code's bits (1 = the supply)
+    for k, code in zip(trans[1:], (5, 2)):
+        alters = ctl[k - 3:k]
+        bits = [(code >> 2) & 1, (code >> 1) & 1, code & 1]
+        assert alters == [f"alter v{n} dc = " + ("$&vhi" if b else "0") for n, b in zip(("trim2", "trim1", "trim0"), bits)]
+    assert ctl.index("let vhi = @vsup[dc]") < trans[1]
+
+
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(mr.BenchError):
@@ -63,3 +95,11 @@ def test_delay_bench_refuses_an_unknown_part():
     root = Path(__file__).resolve().parent.parent
     p = subprocess.run([sys.executable, "benches/delay.py", "sweep"], cwd=root, capture_output=True, text=True)
     assert p.returncode != 0 and "usage" in p.stderr and p.stdout == ""
+
+
+def test_delay_runs_end_after_their_events_and_read_what_they_save():
+    from benches import delay
+    assert delay.END_TAPS < delay.END_DRIVER
+    # taps() reads the taps, the timing rail and the die's VSS: a tap-only run saves them
+    for n in delay.TAPS + ["v(xdut.vddt)", "v(vssm)"]:
+        assert n in delay.TAP_SAVES
