@@ -110,9 +110,10 @@ def stimulus(code, trig, en, tstop_ns, tmax_ps, wave, saves, fine_from_ns=None, 
         "option numdgt=9",
         f"wrdata {wave} " + " ".join(saves),
     ]
-    if more:
-        lines.append("let vhi = @vsup[dc]")  # the supply's value, {vdd}, for a trim bit at 1
     for code_k, tstop_k, wave_k in more:
+        # the supply's value, {vdd}, for a trim bit at 1; a vector lives in the plot of the last
+        # transient, so it is read again before each one
+        lines.append("let vhi = @vsup[dc]")
         for name, b in zip(("trim2", "trim1", "trim0"), bits_of(code_k)):
             lines.append(f"alter v{name} dc = " + ("$&vhi" if b else "0"))
         lines += [tran.format(f"{tstop_k:g}"), f"wrdata {wave_k} " + " ".join(saves)]

@@ -71,7 +71,7 @@ def test_more_transients_alter_the_trim_sources_to_each_code():
         alters = ctl[k - 3:k]
         bits = [(code >> 2) & 1, (code >> 1) & 1, code & 1]
         assert alters == [f"alter v{n} dc = " + ("$&vhi" if b else "0") for n, b in zip(("trim2", "trim1", "trim0"), bits)]
-    assert ctl.index("let vhi = @vsup[dc]") < trans[1]
+        assert ctl[k - 4] == "let vhi = @vsup[dc]"
 
 
 def test_missing_environment_fails(monkeypatch):
