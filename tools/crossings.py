@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Crossings (specification, "The check"; architecture, "Corners and runs"): the benches outside CI.
 
-Each crossing runs the blocks' shortest benches (startup and rail for gm_bias, delay for the line,
-the impulse former and the driver's gates) and the whole-macro pulse bench, through
-`signoff sim crossings/uwb_tx_crossings.toml startup rail delay pulse --corner C [--at ...]`,
+Each crossing runs the blocks' shortest benches (startup and rail for gm_bias, delay and skew for
+the line, the impulse former and the driver's gates) and the whole-macro pulse bench, through
+`signoff sim crossings/uwb_tx_crossings.toml startup rail delay skew pulse --corner C [--at ...]`,
 two crossings at a time, each into its own folder under build/crossings/. The configuration adds
 the corners that need a process or passive corner of their own; the others are a locked corner
 with --at. Writes Markdown (`make crossings` writes doc/crossings.md): for each crossing, the
 command, its exit status, and every row line that signoff printed (met or missed, with its
-figure), and the main figures of the pulse and delay benches from their logs. The 2 ns TRIG edge
+figure), and the main figures of the pulse, delay and skew benches from their logs. The 2 ns TRIG edge
 is not a crossing here: the modes bench runs one at every corner in CI (row mode_slow_edge).
 Exits 1 when a crossing printed no row at all (a run that could not be judged).
 """
@@ -20,7 +20,7 @@ from datetime import date
 from pathlib import Path
 
 CONFIG = "crossings/uwb_tx_crossings.toml"
-BENCHES = ["startup", "rail", "delay", "pulse"]
+BENCHES = ["startup", "rail", "delay", "skew", "pulse"]
 CROSSINGS = [
     ("fast_hot at 1.62 V (ff, res and cap low, 85 C)", "fast_hot", ["vdd=1.62"]),
     ("ss with res and cap low, 1.62 V, -40 C", "ss_res_low", []),
@@ -32,7 +32,8 @@ CROSSINGS = [
 ]
 KEEP = {"pulse": ["trim", "vpp", "peak_ghz", "lobes", "ring_pct", "first_ratio", "energy_pj", "idle_ua"],
         "delay": ["tau_c4_ps", "tap_skew_max_pct", "gate_swing_pct", "gate_width_err_pct",
-                  "leg_overlap_ps", "imp_width_err_ps"]}
+                  "leg_overlap_ps", "imp_width_err_ps"],
+        "skew": ["tau_ps", "tap_skew_pct"]}
 
 
 def run(item):

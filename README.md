@@ -144,7 +144,7 @@ the tests must fail: doc/measurements.md), `make plots` (the README's plot; need
 - `xschem/`: the five leaf cells, each an xschem schematic edited as the cell's source, with the
   reason for each size beside its device (instance arrays for repeated units).
 - `spice/uwb_tx.spice`: the hand-written top level.
-- `benches/`: pulse, spread, startup, rail, delay and drift (benches/delay.py), modes, and the
+- `benches/`: pulse, spread, startup, rail, delay, skew and drift (benches/delay.py), modes, and the
   package (pads, bonds, antenna).
 - `measure/`: the measurements (Python, numpy and scipy), tested in `tests/`.
 - `signoff/`: the configuration, the locked limits copy and the pending list; `crossings/`: the
