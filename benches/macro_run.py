@@ -15,11 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 # Breakpoint spacing of the fine window (ps). Convergence check (doc/ci_time.md, "Breakpoint
-# spacing"): the delay bench's code-4 run at tt, slow_cold and fast_hot gave every tap delay, tau,
-# impulse width and gate width within 0.09 ps and every percentage within 0.09 points of the run
-# at 4 ps, about as close as the runs at 4 and 2 ps were to each other; at 10 and 12 ps the
-# impulse and gate widths moved up to 0.24 ps. Steps after the trigger: 1.3 to 1.4 ps median, 4.3 ps
-# largest.
+# spacing"): on the delay bench's code-4 run at tt, slow_cold and fast_hot, 8 ps gave every tap
+# delay, tau, impulse width and gate width within 0.06 ps and every percentage within 0.09 points
+# of the run at 4 ps, as close as 4 ps came to 2 ps (0.11 ps, 0.09 points); at 10 and 12 ps the
+# impulse and gate widths moved up to 0.13 and 0.24 ps. Steps after the trigger at 8 ps: 1.3 to
+# 1.4 ps median, 4.3 ps largest (0.7 and 2.1 ps at 4 ps).
 FINE_PS = 8
 
 
