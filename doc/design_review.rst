@@ -79,8 +79,9 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
    * - R9
      - planted fault 2 would fail no check
      - medium
-     - delay bench prints each tap delay and tap_skew_pct (row tap_skew <= 4 %); fault 2 draws tap
-       3's starve device at W=46 instead of 62 (tests/faults/tap3_starve_size.patch)
+     - the skew bench (the delay bench's code-4 run alone) prints each tap delay and tap_skew_pct
+       (row tap_skew <= 4 %); fault 2 draws tap 3's starve device at W=108 instead of 144
+       (tests/faults/tap3_starve_size.patch)
      - [[fault]] tap3_starve_size, must fail tap_skew; the model's tap delays come with the model
      - caught: in the whole run the faults check passed this item (tap_skew, met at every corner without the patch, failed under it; tap 3 at W=108 against 144)
    * - R10
@@ -89,7 +90,7 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - one pulse bench per corner with a bisection search; delay and drift split so a fault reruns
        the shorter one; runs that power up use a free time step until the trigger
      - doc/ci_time.md
-     - recorded (doc/ci_time.md): with the mended time step (case 2) the whole run takes about 40 minutes on 8 cores, over the 30-minute aim
+     - recorded (doc/ci_time.md): with the mended time step (case 2) the whole run took about 40 minutes on 8 cores; the fine windows now end after their events, at a breakpoint every 8 ps (convergence check), with the codes of one point in one ngspice run and fault 2 on the skew bench (estimate about 23 minutes for make test; the clean-clone CI time is recorded there)
    * - R11
      - at ss the impulses die in the predriver: 0.08 Vpp
      - high
@@ -165,7 +166,9 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
        180 ps after the trigger, not the 2 ps their texts claimed
      - medium
      - the time-step control source is a pulse train with 4 ps rise, top, fall and bottom: a
-       breakpoint every 4 ps; steps near 2 ps at most (benches/macro_run.py, benches/spread.sp)
+       breakpoint every 4 ps; steps near 2 ps at most (benches/macro_run.py, benches/spread.sp);
+       later widened to a breakpoint every 8 ps after a convergence check against 4 and 2 ps
+       (doc/ci_time.md: ps figures within 0.06 ps, percentages within 0.09 points)
      - the delay bench's deck at fast_cold, code 4, against a run at 0.16 ps median steps: tap delays
        within 0.3 ps (doc/failures.md)
      - handled

@@ -374,7 +374,8 @@ delay-line and impulse-path block runs only); their figures are from those runs,
 - Fix: a train of 4 ps rise, top, fall and bottom (16 ps period): a breakpoint every 4 ps, and
   ngspice cuts its step after each, so the steps stay near 2 ps (0.7 ps median, 2.1 ps largest on
   the same deck; tap delays within 0.3 ps of a run at 0.16 ps median); the run takes 23 s against
-  11 s.
+  11 s. (Later, for CI time, a breakpoint every 8 ps after a convergence check against 4 and 2 ps:
+  doc/ci_time.md.)
 
 ## Third cut (corners): failures met on 2026-12-23
 
@@ -608,3 +609,28 @@ path with the third cut's gm_bias (schematic).
   errors are divided by a gain stage ahead of them, and a reference that does not move one to one
   with its bias current. That is a new regulator and reference, with its start-up, stability and
   corner runs; not built in this cut. The row stays open in signoff/pending with this budget.
+
+## CI time: failures met while cutting the benches' work (2026-12-23)
+
+### Benches: a later transient lost the supply's value
+- Failed: the delay bench with its codes sharing one ngspice run stopped with "&vhi: no such
+  variable".
+- Cause: a `let` vector belongs to the current plot, and each new transient makes a new plot, so
+  the value read after the first transient was gone by the third.
+- Fix: read `@vsup[dc]` again before each transient's trim alters. The bench's error scan caught
+  it; no wrong figure was printed.
+
+### Benches: most of a fine-window run was the set-up
+- Failed: at a breakpoint every 8 ps a delay-bench run still took about 25 s.
+- Cause: ngspice spends about 15 s setting the macro up per process; the 350 ns power-up costs
+  about 1 s.
+- Fix: the codes of one supply and temperature point run as transients of one ngspice run.
+
+### Planted fault 2 fails its row at three corners of five
+- Seen: tap 3's starve device at W=108 (of 144) takes the tap skew past 4 % at tt (4.25 %),
+  slow_cold (5.28) and fast_cold (5.23), not at slow_hot (3.76) or fast_hot (3.44) (skew bench on a
+  patched copy, schematic); the delay bench's code-4 run read the same before the skew bench was
+  split off.
+- Cause: the starve device's width counts less at 85 C, where the stage's own drive sets more of
+  the tap delay.
+- Fix: none; the fault still fails its row (signoff's faults check needs it to fail).
