@@ -50,9 +50,9 @@ path). At rest, and with EN low, every PU line is low and both legs of every cel
 ## Results (schematic, five corners)
 
 Every figure below is from the schematic (no block is drawn yet), from the whole `signoff run
-signoff/uwb_tx.toml` made on 2026-12-23 (06:50 to 07:39; it ended SIGNOFF FAIL because the pending
-list was rewritten from it afterwards: three of its rows were met and left the list). The table is
-the output of `tools/results_table.py` on that run's `build/signoff/uwb_tx/spec/values.csv`; the
+signoff/uwb_tx.toml` made by `.ci/run` on a clean clone of commit fe64865 on 2026-12-23 (14:09 to
+14:41, SIGNOFF OPEN: 35 of 38 spec items, every failure on signoff/pending; faults 2 of 2). The table
+is the output of `tools/results_table.py` on that run's `build/signoff/uwb_tx/spec/values.csv`; the
 limits are the specification's (swing to model_swing and the stretch rows band_lo, band_hi,
 energy_stretch) and the project's own (the rest). A dash is a row held at tt alone; "no value" a row
 without a bench yet or a statistic (spread) printed under tt.
@@ -61,7 +61,7 @@ without a bench yet or a statistic (spread) printed under tt.
 |---|---|---|---|---|---|---|
 | swing | >= 0.8 V | 1.712 | 1.021 | 1.206 | 2.282 | 2.143 |
 | peak | 3.4 to 4.6 GHz | 3.847 | 3.675 | 3.629 | 3.826 | 3.772 |
-| spread | <= 0.016667 | 0.04469 | no value | no value | no value | no value |
+| spread | <= 0.016667 | 0.04473 | no value | no value | no value | no value |
 | energy | <= 20 pJ | 15.05 | - | - | - | - |
 | idle | <= 50 uA | 31.06 | - | - | - | - |
 | first_pulse | >= 0.9 | 1.029 | 1.026 | 1.037 | 0.9934 | 1.014 |
@@ -74,17 +74,17 @@ without a bench yet or a statistic (spread) printed under tt.
 | band_lo | >= 3.1 GHz (stretch) | 2.484 | 2.373 | 2.349 | 2.467 | 2.452 |
 | band_hi | <= 10.6 GHz (stretch) | 5.318 | 5.092 | 5.047 | 5.27 | 5.203 |
 | energy_stretch | <= 12 pJ (stretch) | 15.05 | - | - | - | - |
-| tap_skew | <= 4 % | 2.489 | 3.07 | 2.653 | 2.348 | 2.279 |
-| tap_skew_codes | <= 4 % | 3.208 | 3.992 | 3.314 | 3.173 | 2.412 |
-| trim_step_min | >= 5 % | 5.173 | 5.029 | 5.153 | 5.25 | 5.304 |
-| trim_step_max | <= 8 % | 7.572 | 7.522 | 7.522 | 7.566 | 7.521 |
+| tap_skew | <= 4 % | 2.49 | 3.074 | 2.653 | 2.345 | 2.279 |
+| tap_skew_codes | <= 4 % | 3.217 | 3.997 | 3.317 | 3.173 | 2.415 |
+| trim_step_min | >= 5 % | 5.171 | 5.033 | 5.155 | 5.241 | 5.305 |
+| trim_step_max | <= 8 % | 7.575 | 7.525 | 7.522 | 7.565 | 7.528 |
 | trim_code_low | >= 1 | 4 | 6 | 6 | 1 | 1 |
 | trim_code_high | <= 6 | 4 | 6 | 6 | 1 | 1 |
-| supply_drift | <= 5 % | 3.511 | 4.369 | 4.369 | 2.961 | 2.961 |
-| temp_drift | <= 4 % | 1.424 | 1.734 | 1.734 | 2.916 | 2.916 |
-| impulse_width | <= 5 ps | 3.048 | - | - | - | - |
+| supply_drift | <= 5 % | 3.51 | 4.365 | 4.365 | 2.948 | 2.948 |
+| temp_drift | <= 4 % | 1.422 | 1.737 | 1.737 | 2.911 | 2.911 |
+| impulse_width | <= 5 ps | 3.053 | - | - | - | - |
 | gate_swing | >= 90 % | 102.9 | 104.8 | 103.3 | 102.4 | 101.8 |
-| gate_width | <= 10 % | 1.007 | 5.516 | 3.462 | 9.819 | 6.024 |
+| gate_width | <= 10 % | 1.032 | 5.486 | 3.49 | 9.75 | 6.011 |
 | leg_overlap | <= 10 ps | 0 | 1.8 | 0 | 0 | 0 |
 | rail_stability | >= 45 deg | 87.6 | 103.7 | 94.17 | 87.3 | 88.19 |
 | rail_level | 1.45 to 1.55 V | 1.513 | 1.539 | 1.492 | 1.528 | 1.498 |
@@ -107,7 +107,7 @@ Met at every corner: swing, peak, first pulse, ringing, function, start-up, the 
 steps, trim codes (4 at tt, 6 at ss, 1 at ff: no code to spare) and drift, impulse width, gate swing,
 gate width and leg overlap, the rail's loop, level and droop, and every mode row but the current
 after early triggers at fast_hot. Open, with their figures and reasons in `signoff/pending`: the
-mismatch spread (4.47 %, met by the first cut), the current after early triggers at fast_hot
+mismatch spread (4.47 %, met by the first cut; the rail's mismatch budget in doc/failures.md), the current after early triggers at fast_hot
 (65.0 uA, the enabled idle current there), and the model, the driver's layout and the datasheet.
 The crossings outside CI (`make crossings` on this cut, doc/crossings.md) make five good lobes at
 every crossing but miss the rail level at three crossings (its reference follows the process),

@@ -162,3 +162,11 @@ machine's 8 cores; the fine-step windows above are where the time goes.
 Outside CI (make targets): `make trim-sweep` runs the delay bench at three processes, one after
 the other (about 8 minutes each alone on this cut); `make crossings` runs four benches at seven
 crossings, two crossings at a time (one crossing took 8 to 10 minutes at `-j 2`).
+
+### Clean-clone CI after the bench cut
+
+`.ci/run` on a clean clone of commit fe64865 with an empty HOME (2026-12-23 14:09 to 14:41; two other
+simulation jobs of two ngspice each shared the machine, load average 7 to 9): exit 0, SIGNOFF OPEN,
+31 min 40 s wall (1900 s), `make test` 1892 s (spec check 1766 s, 35 of 38 items with every failure on
+signoff/pending; faults check 110 s, 2 of 2). Over the 30-minute aim by under 2 minutes on a shared
+machine; not repeated alone.

@@ -634,3 +634,12 @@ path with the third cut's gm_bias (schematic).
 - Cause: the starve device's width counts less at 85 C, where the stage's own drive sets more of
   the tap delay.
 - Fix: none; the fault still fails its row (signoff's faults check needs it to fail).
+
+### driver: the held-off bridge leaks at L=0.15 (fast_hot idle, found, not built)
+- Failed: mode_early_current 65.0 uA at fast_hot (limit 50), EN-low current 17.2 uA there.
+- Cause: at ff and 85 C a pfet at L=0.15 leaks 43.6 nA per um with 1.98 V across it, 0.94 nA per
+  um at L=0.16 (scratch op at fast_hot, W=12); the driver alone idles at 16.8 uA (package load,
+  inputs at rest), 8.8 uA with the bridge PMOS at L=0.16, 2.4 uA with every driver device at L=0.16
+  (scratch decks, schematic). The on-current at tt falls 7 % at L=0.16.
+- Fix: not built: the bridge and predriver at L=0.16 (the unit PMOS about 7 % wider) need the gate
+  timing rows and the slow_cold swing run again at every corner.
