@@ -170,3 +170,13 @@ simulation jobs of two ngspice each shared the machine, load average 7 to 9): ex
 31 min 40 s wall (1900 s), `make test` 1892 s (spec check 1766 s, 35 of 38 items with every failure on
 signoff/pending; faults check 110 s, 2 of 2). Over the 30-minute aim by under 2 minutes on a shared
 machine; not repeated alone.
+
+### What the shorter windows no longer see
+The delay bench's driver figures (gate swing, gate width, leg overlap) now read the run up to
+3.5 ns after the trigger (was 5 ns), and the tap-only runs (the other codes, skew, drift) up to 3 ns.
+At the five corners the last tap falls at most 2.29 ns and the last gate pulse ends at most 2.56 ns
+after the trigger (slow_cold, from the 5 ns runs of 92cc0a1, schematic). A gate dip or a leg overlap
+later than 3.5 ns is no longer seen by these rows (the pulse bench's 760 ns run still holds the
+ringing row). A tap that has not fallen, or a gate pulse that has not ended, inside the window
+fails the bench (no figure), never a pass; at a slower crossing than slow_cold that can happen,
+and `make crossings` has not been run on the shorter windows.
