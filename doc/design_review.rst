@@ -180,3 +180,9 @@ project row or a budget with margin to the limit; *low* is a measurement or proc
      - gm_bias's loop on 32 pass units and a 1 uA tail (its pass gate follows the end of the boost), an 8-unit sink, the capacitive divider matched to the resistive one (doc/failures.md)
      - startup bench rail_settle_ns; pulse bench rows trim_code_low and trim_code_high; scratch start-up decks at four corners (doc/failures.md)
      - handled: 350 ns after EN the rail is 6 mV high at tt, 7 mV at ff -40 C, 9 mV at ff 85 C and 4 to 14 mV low at ss (scratch start-up decks; 45 mV high at tt before); trim codes 4, 6, 6, 1, 1 at the five corners (whole run)
+   * - case 4
+     - EN high through a fast VDD ramp, 10 MHz trains at ss and a 3 ns TRIG high lose or delay bursts, unstated
+     - high
+     - README states them (ports, results); circuits unchanged
+     - scratch decks, 2026-12-24
+     - stated; trigger_rate open

@@ -42,10 +42,38 @@ path). At rest, and with EN low, every PU line is low and both legs of every cel
 | port | dir | function |
 |---|---|---|
 | VDD, VSS | supply | one rail, 1.62 to 1.98 V |
-| EN | in | 1: bias on, triggers accepted once the bias is ready (RDY, inside). 0: bias off, line reset to idle, bridge at rest |
-| TRIG | in | a falling edge fires one burst; idles high; edges 0.1 to 2 ns, low and high at least 3 ns |
+| EN | in | 1: bias on, triggers accepted once the bias is ready (RDY, inside). 0: bias off, line reset to idle, bridge at rest. EN low while VDD ramps and at least 50 ns after it has settled (below) |
+| TRIG | in | a falling edge fires one burst; idles high; edges 0.1 to 2 ns; low at least 3 ns; high at least 50 ns before each fall (a shorter high can lose or delay the next burst; below) |
 | TRIM2..TRIM0 | in | static delay trim; code 4 (100) is the untrimmed default; a higher code gives a higher f0 |
 | OUTP, OUTN | out | differential bridge outputs to the pads |
+
+**EN at power-up.** Hold EN low while VDD ramps and for at least 50 ns after VDD has settled.
+- Raised 50 ns after a 2 ns or a 1 us ramp, EN gives five lobes 300 ns later at every corner, at
+  0.99 to 1.03 of the swing of a burst 300 ns after that.
+- After a supply step, EN raised 10 ns later fails at slow_cold: a 10 MHz train from 400 ns after EN
+  loses its second and fourth triggers. Raised 50 ns later, it fires every trigger.
+- EN held high through the ramp is shown to start only with a 100 us ramp (row startup_ramp). After
+  a 1 us or faster ramp, triggers are lost for microseconds, even with RDY already high.
+- With EN tied to VDD through 1 kohm and a 2 ns ramp, a trigger 300 ns later fires nothing at any
+  corner. RDY rises 377 to 689 ns after the ramp.
+- With EN tied high, at fast_cold a trigger 1 us after the ramp fires nothing, with RDY high. At
+  slow_cold it fires at a 2.85 GHz peak, out of band.
+- With EN tied high and a 1 us ramp, a trigger 300 ns later fires nothing at tt, where RDY has been
+  high for 63 ns. It also fires nothing at slow_cold.
+- With EN tied high, triggers 3 us after the ramp fire normally: five lobes, peak 3.92 to 4.08 GHz.
+
+**TRIG's high time.** Keep TRIG high for at least 50 ns before each fall. A shorter high can lose or
+delay the next burst (design review R22; pending: trigger_rate).
+- A 10 MHz train (50 ns low, 50 ns high, eight falls) fires every trigger at all five corners.
+- A 3 ns low fires the same burst as a 20 ns low at tt, slow_cold and fast_hot.
+- A fall 3 ns after TRIG starts to rise fires late: 4.7 ns at tt, 7.9 at slow_cold, 3.1 at
+  fast_hot.
+- Ten falls at 3 ns low and 3 ns high fire five bursts at tt. Every second fall fires nothing.
+
+The figures above come from scratch decks of the whole macro on the schematic, run on 2026-12-24.
+Each deck had the package load, TRIG through 50 ohm with 0.5 ns edges, and the corner's calibrated
+trim code. A supply ramp or step starts with every node at 0 V; the other decks start, like the
+benches, from an operating point with EN low.
 
 ## Results (schematic, five corners)
 
@@ -113,6 +141,17 @@ The crossings outside CI (`make crossings` on this cut, doc/crossings.md) make f
 every crossing but miss the rail level at three crossings (its reference follows the process),
 the regulator's headroom at ss with res and cap low, a trim step, a tap skew, gate widths, an
 overlap, energy and idle at single crossings (signoff/pending, key crossings).
+
+The figures are for isolated bursts: the pulse bench's three, 150 ns apart after EN. Under a longer
+train, the peak falls with the trigger rate as the timing rail sags (pending: trigger_rate).
+- A 10 MHz train takes the peak below 3.4 GHz from the fifth burst at slow_hot and slow_cold. That
+  fails the peak row there.
+- Over eight bursts, the peak falls from 3.88 to 3.30 GHz at slow_hot and from 3.94 to 3.35 GHz at
+  slow_cold.
+- It stays in band at tt (4.11 to 3.58 GHz), fast_cold and fast_hot.
+
+The train was TRIG 50 ns low and 50 ns high from 400 ns after EN, at the corner's calibrated code.
+These figures come from scratch decks on the schematic, run on 2026-12-24.
 
 ![third burst at tt and its spectrum](doc/img/pulse_tt.png)
 
