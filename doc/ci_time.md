@@ -180,3 +180,46 @@ later than 3.5 ns is no longer seen by these rows (the pulse bench's 760 ns run 
 ringing row). A tap that has not fallen, or a gate pulse that has not ended, inside the window
 fails the bench (no figure), never a pass; at a slower crossing than slow_cold that can happen,
 and `make crossings` has not been run on the shorter windows.
+
+## Clean-clone CI of a01965d (2026-12-24): CPU minutes
+
+`.ci/run` on a clean clone of commit a01965d, run as `env -i PATH=/usr/local/bin:/usr/bin:/bin
+HOME=<empty folder> PDK_ROOT=/opt/pdk CI=true /usr/bin/time bash .ci/run`. It ran from 03:06 to 04:05
+with nothing else on the machine. The machine has 8 cores, as `nproc` and `lscpu` report: AMD EPYC,
+one thread a core.
+
+Result: exit 0, SIGNOFF OPEN.
+- pytest: 160 passed.
+- Spec check: 35 of 38 items, every failure on signoff/pending. It took 3265 s.
+- Faults check: 2 of 2, in 228 s.
+- `make test` took 3519 s.
+
+| wall | user | sys | CPU (user + sys) | budget |
+|---|---|---|---|---|
+| 3532 s (58.9 min) | 22696 s | 176 s | 381 min | 120 min |
+
+**CI is over its CPU budget: 381 CPU minutes against 120, about 3.2 times over.** Its wall time of
+58.9 minutes is also about twice the 30-minute aim. On a machine of 2 cores, this work would take over
+the 120 minutes that CI gets. This stays open in signoff/pending under ci_cpu.
+
+Per-bench seconds come from the span of the file times in each run folder (first to last), summed
+over the corners. The run is single-threaded ngspice, with eight jobs on eight cores, so these spans
+are about each bench's CPU.
+
+| bench | tt, slow_cold, slow_hot, fast_cold, fast_hot (s) | sum (s) | share |
+|---|---|---|---|
+| pulse | 1376, 1348, 1372, 1355, 1339 | 6790 | 31 % |
+| modes | 1233, 1199, 1216, 1117, 1102 | 5868 | 27 % |
+| drift | 768, 790, 814, 774, 773 | 3919 | 18 % |
+| delay | 398, 407, 431, 429, 381 | 2045 | 9 % |
+| spread | 30 samples at tt, 50 to 70 s each | 1860 | 8 % |
+| startup | 162, 144, 143, 196, 189 | 834 | 4 % |
+| skew | 80, 93, 91, 96, 90 | 449 | 2 % |
+| rail | 52, 32, 31, 31, 36 | 183 | 1 % |
+
+The sum is 21968 s, or 366 minutes; the faults check, pytest and the netlists make up the rest.
+
+Every bench here took about twice the seconds recorded above for the cut of 2026-12-23, which were
+measured on that session's machine. The benches themselves are the same. The pulse and modes benches
+are now 58 % of the CPU. Their runs at a 10 ps step throughout are pulse's 760 ns run and modes' 400
+and 260 ns runs. Those runs are where a cut would start. No bench was changed this time.
