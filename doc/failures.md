@@ -643,3 +643,30 @@ path with the third cut's gm_bias (schematic).
   (scratch decks, schematic). The on-current at tt falls 7 % at L=0.16.
 - Fix: not built: the bridge and predriver at L=0.16 (the unit PMOS about 7 % wider) need the gate
   timing rows and the slow_cold swing run again at every corner.
+
+## Use conditions: failures met on 2026-12-24
+
+These come from scratch decks of the whole macro on the schematic, run on 2026-12-24. Each had the
+package load, TRIG through 50 ohm with 0.5 ns edges, and the corner's calibrated code. Their figures
+are in the README's ports section and Results.
+
+### gm_bias: no burst after a fast supply ramp with EN high (stated, not mended)
+- Failed: EN was tied to VDD through 1 kohm, and every node started at 0 V. After a 2 ns ramp, a
+  trigger 300 ns later fired nothing at any of the five corners. One 1 us after the ramp fired
+  nothing at fast_cold, with RDY high, and fired out of band (2.85 GHz) at slow_cold.
+- Also failed: the supply was stepped on, and EN raised 10 ns later. At slow_cold, two of the first
+  four triggers of a 10 MHz train were lost. With EN raised 50 ns after the step, none was lost.
+- Cause: MPTR precharges the boost timer's node T only while EN is low, so when EN rises with VDD
+  the boost does not run. VBP then settles from the core's small copy current. RDY watches neither
+  VBP nor the line. The cause was read from the sheet; no deck isolated it.
+- Fix: none in the circuit. The README's EN row asks for EN low while VDD ramps and for at least
+  50 ns after VDD settles.
+
+### Timing rail and line: 10 MHz trains and a short TRIG high (stated, not mended)
+- Failed: under a 10 MHz train the peak drops below 3.4 GHz from the fifth burst. It ends at
+  3.30 GHz at slow_hot and 3.35 GHz at slow_cold. Separately, a fall 3 ns after TRIG rises fires
+  4.7 to 7.9 ns late.
+- Cause: the timing rail sags over the train (design review R21). The line re-arms through starved
+  devices (R22).
+- Fix: none yet. The README gives the results as isolated bursts and asks for TRIG high for 50 ns
+  before each fall. Both stay open in signoff/pending (trigger_rate).
